@@ -1,0 +1,60 @@
+# Pirto: chopamp build and sign-off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export OMP_NUM_THREADS = 1
+
+VENV := .venv
+VPY := $(VENV)/bin/python
+SIZING := designs/chopamp/sizing.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PIRTO_SOURCES := $(wildcard pirto/*.py)
+
+.PHONY: all test unit build signoff guard-ring pending clean
+
+all: build guard-ring signoff
+
+test: unit build guard-ring signoff
+
+# Python environment
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(VPY) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+unit: $(VENV)/installed
+	$(VPY) -m pytest -v tests
+
+build: build/netlist/chopamp_rfb.spice build/layout/chopamp_rfb.gds
+
+# Schematic netlist
+build/netlist/chopamp_rfb.spice: $(SIZING) netlist/chopamp_rfb.spice.j2 $(PIRTO_SOURCES) $(VENV)/installed
+	$(VPY) -m pirto netlist $(SIZING) -o build/netlist
+
+# Layout
+build/layout/chopamp_rfb.params.tcl: $(SIZING) $(PIRTO_SOURCES) $(VENV)/installed
+	$(VPY) -m pirto layout-params $(SIZING) -o build/layout
+
+build/layout/chopamp_rfb.gds: build/layout/chopamp_rfb.params.tcl layout/chopamp_rfb.tcl
+	rm -f $@
+	PIRTO_PARAMS=build/layout/chopamp_rfb.params.tcl PIRTO_OUT=build/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopamp_rfb.tcl < /dev/null > build/layout/chopamp_rfb.magic.log 2>&1 \
+		|| { tail -20 build/layout/chopamp_rfb.magic.log; exit 1; }
+	grep '^chopamp_rfb: wrote' build/layout/chopamp_rfb.magic.log
+	test -s $@
+
+guard-ring: build/layout/chopamp_rfb.gds $(VENV)/installed
+	$(VPY) layout/rules/guard_ring.py build/layout/chopamp_rfb.gds --cell chopamp_rfb --net VSS
+
+# Sign-off: only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves signoff/pending
+signoff: build pending
+	signoff run signoff/chopamp.toml
+
+pending:
+	@echo "signoff/pending, what is not met or not built yet:"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

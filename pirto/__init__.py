@@ -1,0 +1,3 @@
+"""Pirto sizing tool"""
+
+__version__ = "0.0.1"

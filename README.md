@@ -1,0 +1,75 @@
+# Pirto
+
+Pirto sizes precision low-frequency analog blocks on the SKY130 5 V devices
+and carries each sizing through layout and sign-off. Its first block is
+`chopamp`, a chopper-stabilised thermocouple amplifier with a gain of +100.
+One sizing file, `designs/chopamp/sizing.toml`, drives both the netlists and
+the Magic layouts, so a changed value reaches both views and LVS stays clean.
+
+Today the feedback network `chopamp_rfb` is built and signed off on its own.
+Everything else of the amplifier is listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine, two commands cover everything:
+
+```
+make        # build netlists and layouts from the committed sizing, then sign off
+make test   # unit tests, the same build, the guard-ring rule and the whole sign-off
+```
+
+Each target creates a virtual environment in `.venv` on first use and
+installs the Python packages it needs by name from PyPI (Jinja2, pytest and
+KLayout's `klayout` module). Built files go under `build/` and are never
+committed.
+
+## Tools you need
+
+The following come with the machine and are not installed by the project:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch, faults |
+| Magic | layout generators, and extraction inside signoff |
+| Netgen | LVS inside signoff |
+| ngspice | benches and the unit tests against the kit models |
+| sky130A under `$PDK_ROOT` | models, Magic device generators and rules (default `/opt/pdk`) |
+| Python 3.11 with `venv` | the `pirto` package |
+
+The last line that `signoff run signoff/chopamp.toml` prints is its verdict.
+Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
+failed stands in `signoff/pending` with its reason, and the run exits 0.
+`SIGNOFF FAIL` fails the build. `make test` prints the pending list before it
+starts the sign-off.
+
+The plan names Hdl21 as the primary netlister. It is not built yet, so the
+Jinja2 templates under `netlist/` are the only netlister for now
+(`pirto:netlist:hdl21` in `signoff/pending`).
+
+## Working on a cell
+
+While you design, you can run a single bench or some checks:
+
+```
+signoff sim signoff/chopamp.toml rfb --corner tt
+signoff run signoff/chopamp.toml --only drc,lvs
+```
+
+Only a whole `signoff run` signs off. `signoff extract signoff/chopamp.toml
+chopamp_rfb` writes the extracted netlist to `build/extracted/` in seconds.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| `pirto/` | sizing loader, netlister, layout parameters and the feedback-network equations |
+| `designs/chopamp/sizing.toml` | the sizing of chopamp |
+| `netlist/` | Jinja2 templates |
+| `layout/` | Magic Tcl generators, and the KLayout guard-ring rule in `layout/rules/` |
+| `benches/` | ngspice decks for signoff |
+| `signoff/` | `chopamp.toml`, the locked `chopamp.limits.toml` and `pending` |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted bugs |
+| `doc/` | cell guides and the design review table |
+
+The locked limits are copied from the specification with
+`rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.
