@@ -17,15 +17,14 @@ all: build guard-ring signoff
 
 test: unit build guard-ring signoff
 
-# Python environment
-$(VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VPY) -m pip install --quiet --no-cache-dir --upgrade pip
-	$(VPY) -m pip install --quiet --no-cache-dir -e '.[test]'
-	touch $@
+# Python environment, packages by name
+$(VENV)/installed: Makefile
+	@start=$$(date +%s); $(PYTHON) -m venv $(VENV) \
+		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'pytest>=7' 'klayout>=0.30' \
+		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
 unit: $(VENV)/installed
-	$(VPY) -m pytest -v tests
+	@start=$$(date +%s); $(VPY) -m pytest -v tests && echo "step unit: $$(( $$(date +%s) - start )) s"
 
 build: build/netlist/chopamp_rfb.spice build/layout/chopamp_rfb.gds
 
@@ -39,9 +38,10 @@ build/layout/chopamp_rfb.params.tcl: $(SIZING) $(PIRTO_SOURCES) $(VENV)/installe
 
 build/layout/chopamp_rfb.gds: build/layout/chopamp_rfb.params.tcl layout/chopamp_rfb.tcl
 	rm -f $@
-	PIRTO_PARAMS=build/layout/chopamp_rfb.params.tcl PIRTO_OUT=build/layout \
+	@start=$$(date +%s); PIRTO_PARAMS=build/layout/chopamp_rfb.params.tcl PIRTO_OUT=build/layout \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopamp_rfb.tcl < /dev/null > build/layout/chopamp_rfb.magic.log 2>&1 \
-		|| { tail -20 build/layout/chopamp_rfb.magic.log; exit 1; }
+		|| { tail -20 build/layout/chopamp_rfb.magic.log; exit 1; }; \
+		echo "step layout chopamp_rfb: $$(( $$(date +%s) - start )) s"
 	grep '^chopamp_rfb: wrote' build/layout/chopamp_rfb.magic.log
 	test -s $@
 
@@ -50,7 +50,7 @@ guard-ring: build/layout/chopamp_rfb.gds $(VENV)/installed
 
 # Sign-off: only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves signoff/pending
 signoff: build pending
-	signoff run signoff/chopamp.toml
+	@start=$$(date +%s); signoff run signoff/chopamp.toml && echo "step signoff: $$(( $$(date +%s) - start )) s"
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

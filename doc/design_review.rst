@@ -1,0 +1,297 @@
+=============
+Design review
+=============
+
+The plan for ``chopamp`` was read against its requirements twice before the
+amplifier was built. This document is the project's record of what those
+reviews found. Every finding has one entry with its failing case, its
+severity, the fix that the design carries and what covers it. A finding is
+covered by a test, a signoff row, a fault or a bench that exists in the
+repository. Where that does not exist yet, the entry names the key in
+``signoff/pending`` that stands for it. When you build the part behind a key,
+change the entry to name the test or row that now covers the finding, and
+remove the key.
+
+What exists now
+===============
+
+Only the feedback network ``chopamp_rfb`` is built. The items below are the
+only ones that the tables name as covering anything today. All other covers
+are pending keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 43 35
+
+   * - Item
+     - What it checks
+     - Result
+   * - drc, lvs and pex of ``chopamp_rfb``
+     - The layout of 202 active units and 13 dummies in a common-centroid
+       array with a closed p-tap VSS guard ring
+     - Pass, LVS matches 215 devices and 7 ports (signoff run of issue 2)
+   * - Row ``gain_mismatch``
+     - The rfb bench (``benches/rfb.sp``) on the extracted network with wire
+       resistance, 30 fixed-seed mismatch samples at tt
+     - Pass, 30 values from 39.922 dB to 40.083 dB (signoff run of issue 2)
+   * - Fault ``opened_unit``
+     - One strap of an R2 string is cut in the built layout
+     - Caught by ``spec:gain_mismatch`` at 46.13 dB (signoff run of issue 2)
+   * - ``tests/test_guard_ring.py``
+     - The KLayout guard-ring rule ``layout/rules/guard_ring.py`` on passing
+       and failing layouts
+     - Runs with ``make unit``
+   * - ``tests/test_rfb_unit.py``
+     - Resistance and mismatch sigma of the xhigh_po unit from 300 instances
+       in ngspice against a hand calculation from the kit's model equations
+     - Runs with ``make unit``
+   * - ``tests/test_rfb_bench.py``
+     - The rfb bench on the schematic against hand values: nominal gain, an
+       opened R2 unit (20 log10 201 dB) and R2 returned to the wrong outputs,
+       which must print -200 dB
+     - Runs with ``make unit``
+   * - ``tests/test_sizing.py``, ``tests/test_netlist.py`` and
+       ``tests/test_rfb_equations.py``
+     - The sizing loader with the 30 um^2 unit area limit, the unit counts
+       of R1 and R2 in the netlist, and the gain spread and R1 noise
+       equations against hand values
+     - Runs with ``make unit``
+
+Findings of the plan review
+===========================
+
+The numbers in the failing cases are those of the plan review. The fixes are
+in the architecture document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The loop-gain probes need a wire that can be cut. In a flat extraction
+       of ``chopamp`` the nets between the opamp and the feedback network and
+       the CMFB sense nets are inner nets. ``dc_gain`` and the
+       phase-margin rows could then be judged on the schematic only.
+     - high
+     - ``chopamp_ota`` and ``chopamp_rfb`` are separate cells, each with
+       pins, a layout and a sign-off entry. ``chopamp`` holds one instance
+       of each.
+     - ``chopamp_rfb`` is already a sign-off cell with its ports and passes
+       drc, lvs and pex. The rest waits on ``pirto:cell:chopamp_ota``,
+       ``pirto:layout:chopamp_ota``, ``pirto:layout:chopamp``,
+       ``chopamp:spec:dc_gain``, ``chopamp:spec:phase_margin`` and
+       ``chopamp:spec:phase_margin_app``.
+   * - R2
+     - The output CMFB senses OUTP and OUTM inside the cell. A common-mode
+       injection in the feedback wires then measures an outer loop that stays
+       tens of dB below 0 dB and does not cross it.
+     - high
+     - SENSEP and SENSEN are pins of ``chopamp_ota`` and are tied to the
+       outputs in ``chopamp``. The common-mode probe is placed in those wires.
+     - ``chopamp:spec:cm_phase_margin``, ``pirto:cell:chopamp_ota`` and
+       ``pirto:cell:chopamp`` (pending).
+   * - R3
+     - Each stage-1 output node is 35 MOhm to 76 MOhm. Held by a replica
+       bias, its common mode moves by 0.26 V to 1.1 V for 0.1 % mismatch
+       between tail and loads, and 1.3 % mirror mismatch drives it to a rail.
+       The stage-1 gain is then lost and the stage-2 offset reaches the
+       input.
+     - high
+     - A stage-1 CMFB acts on the load gates, with CM1OUT and CM1IN brought
+       out as its break point. Its current is counted in the supply budget
+       and its output window in the headroom equations.
+     - ``chopamp:spec:cm1_phase_margin``, ``chopamp:spec:offset_3sigma``,
+       ``chopamp:spec:supply_current``, ``pirto:equations`` and
+       ``pirto:check:cm1_window``, a check of the stage-1 common mode over
+       the 30 mismatch samples (pending).
+   * - R4
+     - A minimum transmission gate at ss and 3.0 V has 21 kOhm to 27 kOhm of
+       on-resistance. At the input this adds 34 nV/rtHz (2 x 4kT x 27 kOhm at
+       125 C), forms a 37 MHz pole with the pair's Cgg that costs about 10
+       degrees of margin, and gives about 9 uV sigma of offset where Ron
+       mismatch carries bias current.
+     - high
+     - Switch widths are design variables. The noise equations carry
+       2 x 4kT Ron, the nested-Miller equations the pole of Ron with Cgg, and
+       the offset equations I x delta-Ron.
+     - ``pirto:equations`` (each equation with a test against a hand
+       value), ``chopamp:spec:noise_40k``, ``chopamp:spec:phase_margin`` and
+       ``chopamp:spec:offset_3sigma`` (pending).
+   * - R5
+     - With an NMOS input pair the chopper at the PMOS cascodes carries no
+       signal, and swapping its phases changes nothing. A swapped demodulator
+       makes the loop positive, and its DC solution, the unstable
+       equilibrium, still reads 40.01 dB. A latched output makes log10 fail,
+       which counts as a crash rather than a catch.
+     - high
+     - The fault patches the netlist and layout generators at the chopper on
+       the input-pair drains, chosen by its role. The gain bench starts from
+       a 10 mV differential kick, applies +1, -1 and +1 mV in one transient
+       and prints a signed gain and a finite ``gain_db``.
+     - ``pirto:fault:swapped_demodulator`` and
+       ``chopamp:spec:closed_loop_gain`` (pending). The existing rfb bench
+       already prints a signed ``gain_lin`` and a finite ``gain_db``, and
+       ``tests/test_rfb_bench.py`` shows that a network with positive
+       feedback reads -200 dB there.
+   * - R6
+     - 37 offset, 14 gain and 14 fault transients at 60 s each, about 100
+       short runs with 4 s of library load each and three fault rebuilds
+       need more than 60 minutes on two cores.
+     - high
+     - The budget has a line for the faults and a 10 minute reserve. Both
+       gain polarities share one transient, and a transient is capped at 25 s
+       of one thread on the extracted netlist. The measured step times
+       replace the budget.
+     - ``make test`` prints the time of each step (``step unit: N s``), and
+       the step times of each CI run go in the closing note of its issue.
+       The budget can only be judged as a whole once ``chopamp_ota`` and its
+       transient benches exist.
+   * - R7
+     - The body mismatch of xhigh_po is about 4.6 %·um/sqrt(W·L). An R1 of
+       0.35 um x 1.4 um gives 1.2 dB of gain spread at 3 sigma, against the
+       0.2 dB window of the gain rows.
+     - medium
+     - Units are ``sky130_fd_pr__res_xhigh_po_5p73`` with W·L of at least
+       30 um^2. The built unit is 10 um long and 57.3 um^2, which puts R1
+       at about 3.55 kOhm at tt. ``gain_mismatch`` is a locked row over 30
+       samples, and CMRR is accepted as limited by the topology.
+     - Row ``gain_mismatch`` with the rfb bench, fault ``opened_unit`` and
+       ``tests/test_rfb_unit.py`` exist. ``pirto:bench:rej``, whose row
+       records that ``cmrr_50hz`` is expected to stay unmet with this
+       topology, and ``chopamp:spec:closed_loop_gain`` are pending.
+   * - R8
+     - A low-side ``nfet_g5v0d10v5`` switch of L = 1 um at VGS = 2.7 V and
+       VDS = 20 mV gives NaN in .noise at ss and -40 C and a clean value at
+       tt. At other biases it reads falsely low, and the noise row can then
+       pass on a wrong figure.
+     - medium
+     - Each switch size is screened at its bias at each locked corner,
+       low-side switches start from L = 2 um, and the noise figure is
+       compared with Pirto's prediction. NaN entries of the device tables
+       are not used.
+     - ``pirto:check:switch_noise``, ``pirto:check:prediction`` for the
+       noise figure against the prediction, ``pirto:tables`` and
+       ``chopamp:spec:noise_40k`` (pending).
+   * - R9
+     - Extraction renumbers devices. A binding deck that prints ``@m[gm]``
+       voids its run on the extracted netlist and takes ``supply_current``
+       down with it.
+     - medium
+     - No binding deck prints a device parameter. gm is compared on the
+       schematic by separate decks run with ``signoff sim --schematic``.
+     - ``pirto:check:prediction`` (pending). The existing rfb bench prints
+       no device parameter.
+   * - R10
+     - Noise sources at VINP and VINM are chopped and restored like the
+       signal. The chopped reading then equals the unchopped one.
+     - medium
+     - A command bench adds trnoise current sources across the input-pair
+       and load channels behind the input chopper, sized from their .noise
+       drain-current density. S3 widens this.
+     - ``pirto:bench:trnoise`` for rows ``chopped_noise`` and
+       ``trnoise_sizing``, and ``pirto:case:trnoise_coverage`` (pending).
+   * - R11
+     - A patch of the generated ``sizing.toml`` stops applying after the
+       next re-sizing, and the fault then counts as a crash.
+     - medium
+     - The fault halves Cm1 in the sizing loader, the one place where both
+       the netlist and the layout generators read it.
+     - ``pirto:fault:halved_cm1`` and ``chopamp:spec:phase_margin``
+       (pending).
+   * - R12
+     - The ss corner was locked with high capacitors only. Slow devices with
+       low MIM capacitance give the least phase margin.
+     - medium
+     - ss_hot uses low resistors and capacitors, and ff_hot uses high ones.
+     - The corners are locked in ``chopamp.limits.toml``, and the lock check
+       passes in the signoff run of issue 2. ``chopamp:spec:phase_margin``,
+       which will run at ss_hot, is pending.
+
+Cases of the second plan review
+===============================
+
+The second plan review (issue 6) added the three cases below. They were worked
+by hand calculation only. Nothing was simulated for them, because no
+amplifier exists yet. The arithmetic is given in each case, with Vos the
+stage-1 offset before chopping and D the duty of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 39 8 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - S1
+     - CLK sets the chopping phases directly, and the pin table gives 50 %
+       duty with no tolerance. Because the offset passes only the
+       demodulator, (2D - 1) x Vos remains after averaging. With
+       Vos = 3 mV, a duty of 51 % leaves 0.02 x 3 mV = 60 uV, above the
+       50 uV offset limit, and 55 % leaves 0.10 x 3 mV = 300 uV. At 3 mV the
+       whole limit is used up when 2D - 1 reaches ±50 uV / 3 mV = ±1.7 %,
+       that is a duty of 50 ± 0.83 %. The planned offset bench drives an
+       ideal 50 % pulse, so it cannot show this.
+     - high
+     - State a duty tolerance for CLK, carry the (2D - 1) x Vos term in the
+       offset equation and run the offset bench at both ends of the
+       tolerance. The other choice is an 80 kHz clock divided by two inside
+       the block, which gives 50 % duty whatever the duty of CLK.
+     - ``pirto:case:clock_duty``, with ``chopamp:spec:offset_nominal`` and
+       ``chopamp:spec:offset_3sigma`` (pending).
+   * - S2
+     - No differential input range is set. A type K couple at 500 C gives
+       20.644 mV against a 0 C reference junction, about 20.6 mV. At a gain
+       of 100 the outputs are 2.06 V apart, which at VDD = 3.0 V and
+       VCM = 1.5 V puts them at 1.5 - 1.03 = 0.47 V and 1.5 + 1.03 = 2.53 V.
+       A stage-1 offset of 3 mV adds a 40 kHz ripple of up to
+       3 mV x 100 / 2 = 0.15 V on each output, and the outputs then reach
+       0.32 V and 2.68 V, 0.32 V from each rail. The planned gain bench applies
+       1 mV without mismatch, so it cannot show this.
+     - high
+     - State the differential input range in the pin table of the project
+       docs. Size stage 3 and the output CMFB sense for that range plus the
+       ripple, and run the gain bench at both ends of the range with
+       mismatch at 3.0 V.
+     - ``pirto:case:input_range``, with ``chopamp:spec:closed_loop_gain``
+       (pending).
+   * - S3
+     - The planned trnoise bench adds sources for the input pair and the
+       loads only. R1, the input switches and the flicker noise of the
+       cascodes, which is not chopped, are left out. The chopped figure
+       therefore reads low. With R1 = 3.55 kOhm, the two R1 legs alone give
+       sqrt(2 x 4 x 1.381e-23 J/K x 300.15 K x 3.55 kOhm) = 10.85 nV/rtHz at
+       27 C, which is (10.85 / 40)^2 = 7.4 % of the noise power that the
+       ``chopped_noise`` limit allows. Each R2 string adds
+       4kT R2 x (R1/R2)^2, that is 1 % of the power of its R1 leg.
+     - medium
+     - Add trnoise sources for R1, R2, the input switches, both cascode
+       pairs and every device that matters in a low-frequency .noise
+       breakdown, and state the band of the chopped figure.
+     - ``pirto:case:trnoise_coverage``, with ``pirto:bench:trnoise``
+       (pending).
+
+Adding an entry
+===============
+
+When a review, a run or a failed case shows a new problem, you add one entry
+to the table of that review, or a new table with a new ID letter for a new
+review. The entry gives:
+
+* the failing case, with the numbers that make it fail and the run or hand
+  calculation that gave them,
+* the severity,
+* the fix in the design, or the reason why there is none,
+* what covers it, as a test, signoff row, fault or bench that exists now, or
+  the ``signoff/pending`` key that stands for it.
+
+If nothing covers the finding yet, add its key to ``signoff/pending`` in the
+same change, in the form used there (``chopamp:spec:ROW`` for a row,
+``pirto:case:NAME`` for a case). When the covering item exists, replace the
+key in the entry with it, and name the run that made any figure you quote.

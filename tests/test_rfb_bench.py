@@ -1,0 +1,70 @@
+"""rfb bench against hand values"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pirto.netlist import render_rfb
+from pirto.sizing import load_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "designs/chopamp/sizing.toml"
+BENCH = ROOT / "benches/rfb.sp"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+OPEN_LOOP = 1e7
+
+
+def run_bench(netlist, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert LIBRARY.exists(), f"kit library {LIBRARY} not found"
+
+    # stand in for what signoff supplies: models, supply and the cell
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = "\n".join([title, f".lib {LIBRARY} tt", ".param vdd=3.3", netlist, body])
+    (folder / "rfb.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "rfb.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert "gain_db" in figures, f"no gain_db in:\n{result.stdout}"
+    return float(figures["gain_db"])
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return render_rfb(load_sizing(SIZING))
+
+
+def test_nominal_gain(tmp_path, netlist):
+    # +100 closed around a loop gain of 1e7 / 101
+    hand = 20 * math.log10(100 / (1 + 101 / OPEN_LOOP))
+    value = run_bench(netlist, tmp_path)
+    print(f"nominal: gain_db = {value:.4f}, hand {hand:.4f}")
+    assert value == pytest.approx(hand, abs=0.002)
+
+
+def test_opened_r2_string(tmp_path, netlist):
+    # SUMP then follows VINP, and OUTP must carry 100.5 x vid on the other half
+    opened = netlist.replace("XR2P50 r2p49 r2p50", "XR2P50 r2p49 r2p50_open")
+    assert opened != netlist
+    hand = 20 * math.log10(201)
+    value = run_bench(opened, tmp_path)
+    print(f"opened R2P unit: gain_db = {value:.3f}, hand {hand:.3f}")
+    assert value == pytest.approx(hand, abs=0.01)
+
+
+def test_positive_feedback_reads_low(tmp_path, netlist):
+    # R2 strings returned to the wrong outputs; the bench must not print +40 dB
+    swapped = (netlist.replace("r2p99 OUTM", "r2p99 OUTX")
+               .replace("r2m99 OUTP", "r2m99 OUTM")
+               .replace("r2p99 OUTX", "r2p99 OUTP"))
+    assert swapped.count("r2p99 OUTP") == 1 and swapped.count("r2m99 OUTM") == 1
+    value = run_bench(swapped, tmp_path)
+    print(f"swapped feedback: gain_db = {value:.1f}")
+    assert value == -200
