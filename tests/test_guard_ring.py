@@ -44,6 +44,7 @@ FAILING = [
     ("no_contact", 1, "ring has no licon contact"),
     ("met2_no_via", 1, "ring net carries no label, expected VSS"),
     ("unit_outside", 1, "unit 2 at (14.60, 7.50) um: outside any closed p-tap ring"),
+    ("unit_outside_first", 1, "unit 1 at (2.87, 7.50) um: outside any closed p-tap ring"),
     ("no_resistor", 2, "no xhigh_po resistor in cell rfb_array"),
     ("two_top_cells", 2, "layout has 2 top cells (rfb_array, spare), pick one with --cell"),
     ("truncated", 2, "cannot read layout"),

@@ -1,39 +1,27 @@
 """rfb bench against hand values"""
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from pirto.netlist import render_rfb
 from pirto.sizing import load_sizing
+from tests.kit_spice import LIBRARY, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs/chopamp/sizing.toml"
 BENCH = ROOT / "benches/rfb.sp"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 OPEN_LOOP = 1e7
 
 
 def run_bench(netlist, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert LIBRARY.exists(), f"kit library {LIBRARY} not found"
-
     # stand in for what signoff supplies: models, supply and the cell
     title, body = BENCH.read_text().split("\n", 1)
     deck = "\n".join([title, f".lib {LIBRARY} tt", ".param vdd=3.3", netlist, body])
-    (folder / "rfb.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "rfb.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert "gain_db" in figures, f"no gain_db in:\n{result.stdout}"
-    return float(figures["gain_db"])
+    figures = run_deck(deck, folder, "rfb.sp")
+    assert "gain_db" in figures, f"no gain_db in {figures}"
+    return figures["gain_db"]
 
 
 @pytest.fixture(scope="module")

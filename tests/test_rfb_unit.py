@@ -1,34 +1,16 @@
 """xhigh_po unit against the kit model in ngspice"""
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from pirto import rfb
 from pirto.sizing import load_sizing
+from tests.kit_spice import LIBRARY, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs/chopamp/sizing.toml"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 INSTANCES = 300
-
-
-def run_ngspice(deck, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert LIBRARY.exists(), f"kit library {LIBRARY} not found"
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert values, f"ngspice printed no figure:\n{result.stdout}"
-    return {name: float(value) for name, value in values.items()}
 
 
 def unit_deck(section, length_um, count):
@@ -51,14 +33,14 @@ def network():
 
 
 def test_unit_resistance(tmp_path, network):
-    values = run_ngspice(unit_deck("tt", network.unit_length_um, 1), tmp_path)
+    values = run_deck(unit_deck("tt", network.unit_length_um, 1), tmp_path)
     hand = rfb.unit_resistance_ohm(network.unit_length_um, network.unit_width_um)
     print(f"tt 27 C: ngspice {values['mean_ohm']:.1f} Ohm, hand {hand:.1f} Ohm")
     assert values["mean_ohm"] == pytest.approx(hand, rel=0.005)
 
 
 def test_unit_mismatch(tmp_path, network):
-    values = run_ngspice(unit_deck("tt_mm", network.unit_length_um, INSTANCES), tmp_path)
+    values = run_deck(unit_deck("tt_mm", network.unit_length_um, INSTANCES), tmp_path)
     hand = rfb.unit_sigma_ohm(network.unit_length_um, network.unit_width_um)
     print(f"tt_mm, {INSTANCES} units: sigma {values['sigma_ohm']:.2f} Ohm, hand {hand:.2f} Ohm")
 

@@ -117,6 +117,17 @@ def unit_outside(folder):
     return write(layout, folder, "unit_outside")
 
 
+def unit_outside_first(folder):
+    layout, top = new_layout()
+    unit = draw_unit(layout)
+    offset = UNIT_WIDTH + 2 * RING_SPACE + 2 * RING_WIDTH + 2.0
+    place(top, unit, 0.0, 0.0)
+    place(top, unit, offset, 0.0)
+    draw_ring(layout, top, unit_box(offset, 0.0))
+    draw_label(layout, top, MET1_TEXT, MET1_PIN, "VSS", ring_label_point(unit_box(offset, 0.0)))
+    return write(layout, folder, "unit_outside_first")
+
+
 def no_resistor(folder):
     layout, top = new_layout()
     draw_ring(layout, top, unit_box(0.0, 0.0))
