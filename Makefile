@@ -50,7 +50,7 @@ guard-ring: build/layout/chopamp_rfb.gds $(VENV)/installed
 
 # Sign-off: only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves signoff/pending
 signoff: build pending
-	@start=$$(date +%s); signoff run signoff/chopamp.toml && echo "step signoff: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run -v signoff/chopamp.toml && echo "step signoff: $$(( $$(date +%s) - start )) s"
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"
