@@ -1,10 +1,4 @@
 # chopamp_rfb layout generator
-#
-# Run from the project root with Magic and the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/chopamp_rfb.tcl
-# PIRTO_PARAMS names the parameter file that pirto layout-params wrote,
-# PIRTO_OUT the folder for the GDS, the .mag views and the link table.
 
 # Magic stays at its prompt after a script error, so every error ends the run here.
 proc fail {message} {
@@ -12,12 +6,13 @@ proc fail {message} {
     exit 1
 }
 
+# parameters from pirto layout-params
 if {[catch {source $env(PIRTO_PARAMS)} message]} {
     fail $message
 }
 set out $env(PIRTO_OUT)
 
-# array pitch and routing tracks, in um
+# array pitch, head pads of the kit's unit and routing tracks, in um
 set unit_width $rfb(unit_width_um)
 set unit_height [expr {$rfb(unit_length_um) + 4.16}]
 set pitch_x [expr {$unit_width + 0.48}]
@@ -174,7 +169,7 @@ proc place_units {unit} {
     }
 }
 
-# column order of each R2 string; P runs left to right, M right to left
+# column order of each R2 string, P from the left and M from the right
 proc string_columns {name} {
     global per_string centre last_column
     set columns {}
@@ -192,7 +187,7 @@ proc string_columns {name} {
     return $columns
 }
 
-# side where the k-th column of a string is left; P enters at the top, M at the bottom
+# side where a string leaves its k-th column, P entering at the top and M at the bottom
 proc exit_side {name index} {
     set odd [expr {$index % 2}]
     if {$name eq "P"} {
