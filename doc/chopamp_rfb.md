@@ -63,8 +63,10 @@ metal1 and labelled VSS. The dummies and the resistor bodies are tied to it.
 
 The summing nodes are labelled on the head of their R1 unit. Wire resistance
 in the R1 path moves the gain directly, while the same wire in the R2 path is
-divided by 100. With the labels at the R2 end of the centre column, the wire
-and vias added about 15 Ohm to R1 and moved the gain by 0.04 dB. The lines
+divided by 100. In an earlier layout of issue 2, with the labels at the R2
+end of the centre column and narrow lines, a signoff run with wire resistance
+gave 30 values 0.037 dB lower than the run without it, about 15 Ohm added to
+R1. The lines
 that carry the R1 current are therefore wide, with via arrays over the unit
 heads. When you place the cell in `chopamp`, land the opamp inputs on SUMP and
 SUMM from metal4 over these labels.
