@@ -1,6 +1,7 @@
 """rfb bench against hand values"""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -38,7 +39,8 @@ def test_nominal_gain(tmp_path, netlist):
 
 
 def test_opened_r2_string(tmp_path, netlist):
-    # SUMP then follows VINP, and OUTP must carry 100.5 x vid on the other half
+    # Deliberate test bug on a copy: one R2P unit is opened. SUMP then
+    # follows VINP, and OUTP must carry 100.5 x vid on the other half.
     opened = netlist.replace("XR2P50 r2p49 r2p50", "XR2P50 r2p49 r2p50_open")
     assert opened != netlist
     hand = 20 * math.log10(201)
@@ -48,11 +50,11 @@ def test_opened_r2_string(tmp_path, netlist):
 
 
 def test_positive_feedback_reads_low(tmp_path, netlist):
-    # R2 strings returned to the wrong outputs; the bench must not print +40 dB
-    swapped = (netlist.replace("r2p99 OUTM", "r2p99 OUTX")
-               .replace("r2m99 OUTP", "r2m99 OUTM")
-               .replace("r2p99 OUTX", "r2p99 OUTP"))
-    assert swapped.count("r2p99 OUTP") == 1 and swapped.count("r2m99 OUTM") == 1
+    # Deliberate test bug on a copy: each R2 string returns to the wrong
+    # output, so the loop turns positive and the bench must not print +40 dB.
+    swapped = re.sub(r"(r2[pm]99) (OUT[PM])",
+                     lambda match: f"{match[1]} {'OUTP' if match[2] == 'OUTM' else 'OUTM'}", netlist)
+    assert "r2p99 OUTP" in swapped and "r2m99 OUTM" in swapped
     value = run_bench(swapped, tmp_path)
     print(f"swapped feedback: gain_db = {value:.1f}")
     assert value == -200
