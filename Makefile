@@ -11,7 +11,7 @@ SIZING := designs/chopamp/sizing.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PIRTO_SOURCES := $(wildcard pirto/*.py)
 
-.PHONY: all test unit build signoff guard-ring pending clean
+.PHONY: all test unit build signoff guard-ring pending tables clean
 
 all: build guard-ring signoff
 
@@ -20,13 +20,18 @@ test: unit build guard-ring signoff
 # Python environment, packages by name
 $(VENV)/installed: Makefile
 	@start=$$(date +%s); $(PYTHON) -m venv $(VENV) \
-		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'pytest>=7' 'klayout>=0.30' \
+		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'pytest>=7' 'klayout>=0.30' \
 		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
 unit: $(VENV)/installed
-	@start=$$(date +%s); $(VPY) -m pytest -v tests && echo "step unit: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(VPY) -m pytest -v -rxX tests && echo "step unit: $$(( $$(date +%s) - start )) s"
 
 build: build/netlist/chopamp_rfb.spice build/layout/chopamp_rfb.gds
+
+# Device tables, committed; a full sweep takes minutes on every core
+tables: $(VENV)/installed
+	@start=$$(date +%s); $(VPY) -m pirto tables -o tables --runs build/tables/runs \
+		&& echo "step tables: $$(( $$(date +%s) - start )) s"
 
 # Schematic netlist
 build/netlist/chopamp_rfb.spice: $(SIZING) netlist/chopamp_rfb.spice.j2 $(PIRTO_SOURCES) $(VENV)/installed

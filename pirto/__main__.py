@@ -3,9 +3,18 @@
 import argparse
 import sys
 
+from pirto import sweep, tables
+from pirto.kit import KitError
 from pirto.layout import write_rfb_parameters
 from pirto.netlist import write_rfb
 from pirto.sizing import SizingError, load_sizing
+
+
+def _lengths(text):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of lengths: {text}") from None
 
 
 def main(argv=None):
@@ -20,7 +29,35 @@ def main(argv=None):
     layout.add_argument("sizing")
     layout.add_argument("-o", "--out", default="build/layout")
 
+    sweeps = commands.add_parser("tables", help="sweep the 5 V devices into device tables")
+    sweeps.add_argument("-o", "--out", default="tables")
+    sweeps.add_argument("--runs", default="build/tables/runs", help="folder of the ngspice runs")
+    sweeps.add_argument("--jobs", type=int, help="parallel ngspice runs (default: every core)")
+    sweeps.add_argument("--device", action="append", help="one device (repeatable)")
+    sweeps.add_argument("--corner", action="append", help="one process corner (repeatable)")
+    sweeps.add_argument("--temp", action="append", type=int, help="one temperature in C")
+    sweeps.add_argument("--lengths", type=_lengths, help="comma-separated lengths in um")
+    sweeps.add_argument("--no-mismatch", action="store_true", help="skip the mismatch samples")
+
+    summary = commands.add_parser("tables-summary", help="print mismatch fits and noise figures")
+    summary.add_argument("--tables", default=str(tables.TABLES), help="folder of the tables")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "tables-summary":
+        try:
+            for line in tables.summary(arguments.tables):
+                print(line)
+        except tables.TableError as error:
+            print(f"pirto tables-summary: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments.command == "tables":
+        try:
+            return sweep.main(arguments)
+        except KitError as error:
+            print(f"pirto tables: {error}", file=sys.stderr)
+            return 1
+
     try:
         sizing = load_sizing(arguments.sizing)
     except SizingError as error:
