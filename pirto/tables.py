@@ -27,9 +27,6 @@ EDGE = 1e-9
 # The threshold is close to linear in sqrt(PHI + VSB), so the body axis is taken on that.
 PHI_V = 0.9
 
-# axes (length, drain, body) along which curves are read at equal overdrive
-ALIGNED = (True, True, True)
-
 # deepest weak inversion that width_for uses, below the threshold
 WEAK_INVERSION_V = 0.4
 
@@ -104,11 +101,11 @@ class Table:
         return _along(self.vgs_v, curve, vgs, False, self.path)
 
     def at(self, quantity, length_um, vgs, vds, vsb):
-        """Interpolate, at equal overdrive across the aligned axes
+        """Interpolate at equal overdrive
 
-        Along an aligned axis the neighbouring grid curves are read at the
-        same VGS - Vth as the point asked for, because the body bias moves
-        the threshold far more than it changes the shape of the curves."""
+        The neighbouring grid curves are read at the same VGS - Vth as the
+        point asked for, because the body bias moves the threshold far more
+        than it changes the shape of the curves."""
         if quantity in NAMES:
             gates, drains = self.vgs_v, self.vds_v
             data = self.values[NAMES.index(quantity)]
@@ -127,19 +124,11 @@ class Table:
         corners = _cells(axes, point, labels, (_inverse, None, _body), where)
         value_weights = [weight for _, weight in _cells(axes, point, labels,
                                                         (math.log, None, _body), where)]
-        thresholds = {corner: self._threshold(corner[0], drains[corner[1]], corner[2], vgs)
-                      for corner, _ in corners}
+        thresholds = [self._threshold(i, drains[j], k, vgs) for (i, j, k), _ in corners]
+        threshold = sum(weight * value for (_, weight), value in zip(corners, thresholds))
         if quantity == "vth_v":
-            return sum(weight * thresholds[corner] for corner, weight in corners)
-
-        # threshold at the point along the aligned axes, from each corner
-        shifted = []
-        for corner, _ in corners:
-            same = [(other, weight) for other, weight in corners
-                    if all(other[axis] == corner[axis] or ALIGNED[axis] for axis in range(3))]
-            total = sum(weight for _, weight in same)
-            target = sum(weight * thresholds[other] for other, weight in same) / total
-            shifted.append(vgs - target + thresholds[corner])
+            return threshold
+        shifted = [vgs - threshold + value for value in thresholds]
 
         # near the ends of the gate axis the curves are read unshifted
         if not all(gates[0] - EDGE <= gate <= gates[-1] + EDGE for gate in shifted):

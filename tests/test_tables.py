@@ -123,12 +123,12 @@ def test_width_scaling(made_up):
 
 
 @pytest.mark.parametrize("request_, message", [
-    ({"length_um": 0.4}, "length_um = 0.4 is outside"),
-    ({"length_um": 8.5}, "length_um = 8.5 is outside"),
-    ({"vgs": 3.7}, "vgs = 3.7 is outside"),
-    ({"vds": 0.04}, "vds = 0.04 is outside"),
-    ({"vsb": -0.1}, "vsb = -0.1 is outside"),
-    ({"vsb": 2.1}, "vsb = 2.1 is outside"),
+    ({"length_um": 0.499}, "length_um = 0.499 is outside"),
+    ({"length_um": 8.01}, "length_um = 8.01 is outside"),
+    ({"vgs": 3.601}, "vgs = 3.601 is outside"),
+    ({"vds": 0.049}, "vds = 0.049 is outside"),
+    ({"vsb": -0.001}, "vsb = -0.001 is outside"),
+    ({"vsb": 2.001}, "vsb = 2.001 is outside"),
     ({"temp_c": 85}, "no table at 85 C"),
     ({"corner": "tf"}, "corner tf"),
     ({"quantity": "gm_ms"}, "unknown quantity gm_ms"),
@@ -241,5 +241,11 @@ def test_width_for_meets_its_targets(name):
 def test_width_for_refuses_what_the_device_cannot_reach():
     with pytest.raises(TableError, match="above the largest"):
         tables.width_for(100e-6, 60.0, DEVICE, "tt", 27, 2.0, vds=1.0)
+
+    # the nfet reaches gm/ID 20 at 2 um only far below its threshold, where leakage rules
+    with pytest.raises(TableError, match="above the largest, 18.7") as error:
+        tables.width_for(100e-6, 20.0, DEVICE, "tt", 27, 2.0, vds=1.0)
+    print(error.value)
+    assert tables.width_for(100e-6, 18.5, DEVICE, "tt", 27, 2.0, vds=1.0).vgs_v > 0.6
     with pytest.raises(TableError, match="must be positive"):
         tables.width_for(-1e-6, 10.0, DEVICE, "tt", 27, 2.0, vds=1.0)

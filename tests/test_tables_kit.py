@@ -77,11 +77,13 @@ def test_off_grid_point_against_ngspice(tmp_path, name, corner, temp_c):
                       tmp_path)
     bias = {"vgs": VGS, "vds": VDS, "vsb": VSB}
     found = {quantity: tables.lookup(name, corner, temp_c, LENGTH_UM, quantity, **bias)
-             for quantity in ("id_a", "gm_s", "vth_v", "noise_40k_v_rthz", "noise_1k_v_rthz")}
+             for quantity in ("id_a", "gm_s", "vth_v", "vdsat_v", "noise_40k_v_rthz",
+                              "noise_1k_v_rthz")}
     errors = {"id": found["id_a"] / direct["id"] - 1,
               "gm": found["gm_s"] / direct["gm"] - 1,
               "noise_40k": found["noise_40k_v_rthz"] / direct["noise_40k"] - 1,
-              "noise_1k": found["noise_1k_v_rthz"] / direct["noise_1k"] - 1}
+              "noise_1k": found["noise_1k_v_rthz"] / direct["noise_1k"] - 1,
+              "vdsat": found["vdsat_v"] / direct["vdsat"] - 1}
     print(f"{name} {corner} {temp_c} C, gm/ID {direct['gm'] / direct['id']:.1f}: "
           + ", ".join(f"{key} {value:+.2%}" for key, value in errors.items())
           + f", vth {1e3 * (found['vth_v'] - direct['vth']):+.2f} mV")
@@ -89,6 +91,7 @@ def test_off_grid_point_against_ngspice(tmp_path, name, corner, temp_c):
     assert abs(errors["gm"]) < 0.03, f"gm off by {errors['gm']:+.2%}, limit 3 %"
     assert abs(errors["noise_40k"]) < 0.10, f"noise off by {errors['noise_40k']:+.2%}, limit 10 %"
     assert abs(found["vth_v"] - direct["vth"]) < 2e-3, "threshold off by more than 2 mV"
+    assert abs(errors["vdsat"]) < 0.05, f"Vdsat off by {errors['vdsat']:+.2%}, limit 5 %"
 
 
 @pytest.mark.parametrize("name", DEVICES)
@@ -160,6 +163,9 @@ def test_threshold_mismatch_against_the_kit(name):
     print(f"{name} 4 x 4 um: sigma(Vth) {size['sigma_vth_v'] * 1e3:.3f} mV, hand {hand * 1e3:.3f} mV;"
           f" A_Vt {fit['a_vt_mv_um']:.2f} mV um, hand {math.sqrt(2) * hand * 4e3:.2f} mV um")
     assert size["sigma_vth_v"] == pytest.approx(hand, rel=0.2)
+
+    # with no beta term in the kit, the current spread is gm/ID times the threshold spread
+    assert size["sigma_id_rel"] == pytest.approx(size["gm_id"] * size["sigma_vth_v"], rel=0.1)
     assert fit["a_vt_mv_um"] == pytest.approx(math.sqrt(2) * KIT_SINGLE_SIGMA_V_UM[name] * 1e3,
                                               rel=0.15)
     assert tables.mismatch(name).sigma_pair_vth_v(4.0, 4.0) == pytest.approx(

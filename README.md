@@ -6,7 +6,8 @@ and carries each sizing through layout and sign-off. Its first block is
 One sizing file, `designs/chopamp/sizing.toml`, drives both the netlists and
 the Magic layouts, so a changed value reaches both views and LVS stays clean.
 
-Today the feedback network `chopamp_rfb` is built and signed off on its own.
+Today the feedback network `chopamp_rfb` is built and signed off on its own,
+and the device tables of the two 5 V devices are committed under `tables/`.
 Everything else of the amplifier is listed in `signoff/pending`.
 
 ## Getting started
@@ -19,8 +20,8 @@ make test   # unit tests, the same build, the guard-ring rule and the whole sign
 ```
 
 Each target creates a virtual environment in `.venv` on first use and
-installs the Python packages it needs by name from PyPI (Jinja2, pytest and
-KLayout's `klayout` module). Built files go under `build/` and are never
+installs the Python packages it needs by name from PyPI (Jinja2, NumPy,
+pytest and KLayout's `klayout` module). Built files go under `build/` and are never
 committed.
 
 ## Tools you need
@@ -46,6 +47,22 @@ The plan names Hdl21 as the primary netlister. It is not built yet, so the
 Jinja2 templates under `netlist/` are the only netlister for now
 (`pirto:netlist:hdl21` in `signoff/pending`).
 
+## Device tables
+
+The sizing equations read the operating point, capacitances, noise and
+mismatch of `nfet_g5v0d10v5` and `pfet_g5v0d10v5` from `tables/`, one table
+per device, corner and temperature. They are committed, so `make` does not
+sweep them. To sweep them again:
+
+```
+make tables                 # every table, about 5 min on 8 cores
+.venv/bin/python -m pirto tables --device nfet_g5v0d10v5 --corner ss --temp -40 --lengths 0.5,4
+.venv/bin/python -m pirto tables-summary
+```
+
+`doc/tables.md` gives the grid, the lookup API, the interpolation and its
+accuracy, and the mismatch fits.
+
 ## Working on a cell
 
 While you design, you can run a single bench or some checks:
@@ -62,14 +79,15 @@ chopamp_rfb` writes the extracted netlist to `build/extracted/` in seconds.
 
 | Path | Content |
 |---|---|
-| `pirto/` | sizing loader, netlister, layout parameters and the feedback-network equations |
+| `pirto/` | sizing loader, netlister, layout parameters, the feedback-network equations, and the device-table sweeps and lookup |
+| `tables/` | device tables of the 5 V devices and their mismatch fits, written by `pirto tables` |
 | `designs/chopamp/sizing.toml` | the sizing of chopamp |
 | `netlist/` | Jinja2 templates |
 | `layout/` | Magic Tcl generators, and the KLayout guard-ring rule in `layout/rules/` |
 | `benches/` | ngspice decks for signoff |
 | `signoff/` | `chopamp.toml`, the locked `chopamp.limits.toml` and `pending` |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted bugs |
-| `doc/` | cell guides and the design review table |
+| `doc/` | cell guides, the device-table guide and the design review table |
 
 The locked limits are copied from the specification with
 `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.
