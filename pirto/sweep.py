@@ -103,10 +103,20 @@ def _instance(device_name, index, drain, gate, bulk, length_um, width_um=WIDTH_U
             f"ad={diffusion:g} as={diffusion:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def _header_lines(run):
-    return [f"* pirto tables: {run.device} {run.kind} at {run.corner}, {run.temp_c} C",
-            f".lib {model_library()} {run.corner}",
-            f".temp {run.temp_c}"]
+def _header_lines(run, gate):
+    sign = device(run.device).polarity
+    lines = [f"* pirto tables: {run.device} {run.kind} at {run.corner}, {run.temp_c} C",
+             f".lib {model_library()} {run.corner}",
+             f".temp {run.temp_c}",
+             gate,
+             "VD d 0 0"]
+    lines += [f"VB{index} b{index} 0 {-sign * vsb:g}" for index, vsb in enumerate(VSB_V)]
+    return lines
+
+
+def _grid_instances(run):
+    # one device per length and body bias
+    return [(length, bias) for length in run.lengths_um for bias in range(len(VSB_V))]
 
 
 def _probe(device_name, index, parameter):
@@ -115,11 +125,8 @@ def _probe(device_name, index, parameter):
 
 def dc_deck(run):
     sign = device(run.device).polarity
-    lines = _header_lines(run)
-    lines += ["VG g 0 0", "VD d 0 0"]
-    lines += [f"VB{index} b{index} 0 {-sign * vsb:g}" for index, vsb in enumerate(VSB_V)]
-
-    instances = [(length, bias) for length in run.lengths_um for bias in range(len(VSB_V))]
+    lines = _header_lines(run, "VG g 0 0")
+    instances = _grid_instances(run)
     for index, (length, bias) in enumerate(instances):
         lines.append(_instance(run.device, index, "d", "g", f"b{bias}", length))
 
@@ -142,12 +149,10 @@ def dc_deck(run):
 
 def noise_deck(run):
     sign = device(run.device).polarity
-    lines = _header_lines(run)
-    lines += ["VG g 0 dc 0 ac 1", "VD d 0 0"]
-    lines += [f"VB{index} b{index} 0 {-sign * vsb:g}" for index, vsb in enumerate(VSB_V)]
+    lines = _header_lines(run, "VG g 0 dc 0 ac 1")
 
     # the drain current of each device is read as a voltage through a 1 Ohm transresistance
-    instances = [(length, bias) for length in run.lengths_um for bias in range(len(VSB_V))]
+    instances = _grid_instances(run)
     for index, (length, bias) in enumerate(instances):
         lines.append(f"VM{index} d d{index} 0")
         lines.append(_instance(run.device, index, f"d{index}", "g", f"b{bias}", length))
