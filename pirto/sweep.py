@@ -273,22 +273,34 @@ def parse_dc(folder, run, probes):
     return np.stack([np.moveaxis(np.reshape(q, shape), 1, 3) for q in quantities])
 
 
+def _tagged(stdout, tag, fields):
+    """Words of each printed line that starts with tag, which must hold exactly fields more"""
+    for line in stdout.splitlines():
+        if not line.startswith(tag):
+            continue
+        words = line.split()
+        if words[0] != tag or len(words) != fields + 1:
+            raise SweepError(f"unparsable line {line!r}")
+        yield line, words[1:]
+
+
+def _index(word, line):
+    if not word.isdigit():
+        raise SweepError(f"unparsable line {line!r}")
+    return int(word)
+
+
 def parse_noise(stdout, run, count):
     values = np.full((len(NOISE_FREQ_HZ), count, len(NOISE_VGS_V), len(NOISE_VDS_V)), np.nan)
     seen = np.zeros((count, len(NOISE_VGS_V), len(NOISE_VDS_V)), dtype=bool)
-    for line in stdout.splitlines():
-        if not line.startswith("noise"):
-            continue
-        match = re.fullmatch(r"noise (\d+) (\d+) (\d+) (\S+) (\S+)\s*", line)
-        if not match:
-            raise SweepError(f"unparsable line {line!r}")
-        index, gate_index, drain_index = (int(word) for word in match.groups()[:3])
+    for line, words in _tagged(stdout, "noise", 5):
+        index, gate_index, drain_index = (_index(word, line) for word in words[:3])
         if index >= count or gate_index >= len(NOISE_VGS_V) or drain_index >= len(NOISE_VDS_V):
             raise SweepError(f"line {line!r} is outside the grid")
         if seen[index, gate_index, drain_index]:
             raise SweepError(f"line {line!r} repeats a point")
         seen[index, gate_index, drain_index] = True
-        for frequency_index, token in enumerate(match.groups()[3:]):
+        for frequency_index, token in enumerate(words[3:]):
             values[frequency_index, index, gate_index, drain_index] = _number(token, "noise")
     if not seen.all():
         raise SweepError(f"{int((~seen).sum())} noise points were not printed")
@@ -302,16 +314,11 @@ def parse_noise(stdout, run, count):
 
 def parse_mismatch(stdout):
     samples = {}
-    for line in stdout.splitlines():
-        if not line.startswith("sample"):
-            continue
-        match = re.fullmatch(r"sample (\d+) (\S+) (\S+) (\S+)\s*", line)
-        if not match:
-            raise SweepError(f"unparsable line {line!r}")
-        index = int(match.group(1))
+    for line, words in _tagged(stdout, "sample", 4):
+        index = _index(words[0], line)
         if index in samples or index >= MISMATCH_SAMPLES:
             raise SweepError(f"line {line!r} repeats a sample or is out of range")
-        samples[index] = [_number(token, "mismatch") for token in match.groups()[1:]]
+        samples[index] = [_number(token, "mismatch") for token in words[1:]]
     if len(samples) != MISMATCH_SAMPLES:
         raise SweepError(f"{len(samples)} mismatch samples printed, expected {MISMATCH_SAMPLES}")
     vth, current, gm = np.array([samples[index] for index in range(MISMATCH_SAMPLES)]).T

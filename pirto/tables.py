@@ -359,7 +359,7 @@ def summary(folder=TABLES):
                         point = width_for(1e-4, gm_id, name, corner, temp, length, vds=1.0,
                                           folder=folder)
                     except TableError as error:
-                        lines.append(f"{where}: not reached ({str(error).split(', between')[0]})")
+                        lines.append(f"{where}: not reached ({error})")
                         continue
                     noise = lookup(name, corner, temp, length, "noise_40k_v_rthz",
                                    vgs=point.vgs_v, vds=1.0, width_um=100.0 / length,
