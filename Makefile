@@ -11,16 +11,16 @@ SIZING := designs/chopamp/sizing.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PIRTO_SOURCES := $(wildcard pirto/*.py)
 
-.PHONY: all test unit build signoff guard-ring pending tables clean
+.PHONY: all test unit build signoff prediction guard-ring pending tables clean
 
 all: build guard-ring signoff
 
-test: unit build guard-ring signoff
+test: unit build guard-ring signoff prediction
 
 # Python environment, packages by name
 $(VENV)/installed: Makefile
 	@start=$$(date +%s); $(PYTHON) -m venv $(VENV) \
-		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'pytest>=7' 'klayout>=0.30' \
+		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'scipy>=1.11' 'pytest>=7' 'klayout>=0.30' \
 		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
 unit: $(VENV)/installed
@@ -58,6 +58,12 @@ guard-ring: build/layout/chopamp_rfb.gds $(VENV)/installed
 # Sign-off: only SIGNOFF PASS is signed off; SIGNOFF OPEN leaves signoff/pending
 signoff: build pending
 	@start=$$(date +%s); signoff run -v signoff/chopamp.toml && echo "step signoff: $$(( $$(date +%s) - start )) s"
+
+# Predicted gm, unity-gain frequency and phase margin against the schematic, after a whole
+# sign-off run
+prediction: build $(VENV)/installed
+	@start=$$(date +%s); $(VPY) -m pirto compare prediction --report build/signoff/chopamp/report.json \
+		&& echo "step prediction: $$(( $$(date +%s) - start )) s"
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

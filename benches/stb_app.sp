@@ -36,6 +36,12 @@ EPHASE PHASE 0 VDD 0 0
 * solution. At the true operating point the diodes are reverse biased and
 * carry femtoamperes.
 .nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2} v(INP)={vdd/2} v(INM)={vdd/2}
+
+* Tie every node to ground through 1 TOhm. Nodes of the extracted network
+* that only dummy units touch leave the matrix singular, and at sf_cold the
+* phase-2 solution then fell through gmin stepping to a false point with no
+* loop gain. 1 TOhm is four decades above the stage-1 output resistance.
+.option rshunt=1e12
 .model clamp d is=1e-15 n=1
 DCLAMP1 OUTP VDD clamp
 DCLAMP2 0 OUTP clamp

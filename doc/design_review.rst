@@ -56,11 +56,11 @@ covering anything today. All other covers are pending keys.
        the schematic
      - The op, stb and stb_app benches at every locked corner, in both
        static phases, with Tian probes in the feedback, sense and CM1 wires
-     - Met, pending on the layouts (signoff run of issue 8)
+     - Met, pending on the layouts (signoff run of issue 9)
    * - Rows ``phase_lines_op``, ``phase_lines_stb`` and
        ``phase_lines_stb_app`` on the schematic
      - Every phase line within 50 mV of its rail in both static phases
-     - Met, pending on the layouts (signoff run of issue 8)
+     - Met, pending on the layouts (signoff run of issue 9)
    * - ``tests/test_benches.py``, ``tests/test_ota_benches.py``,
        ``tests/test_stb_lag.py`` and ``tests/test_op_guard.py``
      - The benches on behavioural stand-ins against closed forms, and on the
@@ -73,6 +73,19 @@ covering anything today. All other covers are pending keys.
        screen, and the divider and non-overlap generator at every locked
        corner
      - Runs with ``make unit``
+   * - ``tests/test_opamp.py``, ``tests/test_offset.py``,
+       ``tests/test_noise.py``, ``tests/test_gain.py``,
+       ``tests/test_headroom.py``, ``tests/test_predict.py`` and
+       ``tests/test_size.py``
+     - The operating point and the design equations against hand values,
+       and the optimiser on stand-in models
+     - Runs with ``make unit``
+   * - ``pirto compare prediction``
+     - Predicted gm of the pair, stage 2 and stage 3, unity-gain frequency
+       and phase margin against the gm bench and the stb bench on the
+       schematic, within 15 % at every locked corner
+     - Pass, worst gm3 at ff_hot, ratio 0.929 (run after the signoff run of
+       issue 9); runs in ``make test``
    * - ``tests/test_sizing.py``, ``tests/test_netlist.py`` and
        ``tests/test_rfb_equations.py``
      - The sizing loader with the 30 um^2 unit area limit, the unit counts
@@ -132,11 +145,13 @@ in the architecture document.
        out as its break point. Its current is counted in the supply budget
        and its output window in the headroom equations.
      - Row ``cm1_phase_margin``, probed in the CM1OUT to CM1IN wire, is met
-       on the schematic at every locked corner, least 69.1 deg at ff_cold,
+       on the schematic at every locked corner, least 80.5 deg at sf_cold,
        and ``supply_current`` includes the loop's 10 uA (signoff run of
-       issue 8). ``chopamp:spec:offset_3sigma``, ``pirto:equations`` and
-       ``pirto:check:cm1_window``, a check of the stage-1 common mode over
-       the 30 mismatch samples, are pending.
+       issue 9). The headroom equations give the window
+       (``pirto/headroom.py``, ``tests/test_headroom.py``).
+       ``chopamp:spec:offset_3sigma`` and ``pirto:check:cm1_window``, a
+       check of the stage-1 common mode over the 30 mismatch samples, are
+       pending.
    * - R4
      - A minimum transmission gate at ss and 3.0 V has 21 kOhm to 27 kOhm of
        on-resistance. At the input this adds 34 nV/rtHz (2 x 4kT x 27 kOhm at
@@ -149,9 +164,11 @@ in the architecture document.
        the offset equations I x delta-Ron.
      - The switch widths are in ``[chopamp_ota.switch]`` of the sizing.
        ``pirto.nmc`` carries the Ron-Cgg pole (``switch_pole_hz``, tested in
-       ``tests/test_nmc.py``), and ``pirto first-sizing`` includes it.
-       ``pirto:equations`` (noise and offset), ``chopamp:spec:noise_40k`` and
-       ``chopamp:spec:offset_3sigma`` are pending.
+       ``tests/test_nmc.py``), and ``pirto predict`` includes it.
+       ``pirto/noise.py`` carries 2 x 4kT Ron and ``pirto/offset.py`` the
+       Ron mismatch (``tests/test_noise.py``, ``tests/test_offset.py``).
+       ``chopamp:spec:noise_40k`` and ``chopamp:spec:offset_3sigma`` are
+       pending.
    * - R5
      - With an NMOS input pair the chopper at the PMOS cascodes carries no
        signal, and swapping its phases changes nothing. A swapped demodulator
@@ -209,7 +226,7 @@ in the architecture document.
        that reads NaN and a size that reads below half must fail) and
        ``tests/test_ota_benches.py`` (the sizing's switches at the channel
        voltages of the opamp's operating point at every locked corner).
-       ``pirto:check:prediction`` for the noise figure and
+       ``pirto:check:noise_prediction`` for the noise figure and
        ``chopamp:spec:noise_40k`` are pending.
    * - R9
      - Extraction renumbers devices. A binding deck that prints ``@m[gm]``
@@ -219,7 +236,9 @@ in the architecture document.
      - No binding deck prints a device parameter. gm is compared on the
        schematic by separate decks run with ``signoff sim --schematic``.
      - The op, stb, stb_app and rfb benches print no device parameter.
-       ``pirto:check:prediction`` is pending.
+       ``benches/gm.sp`` reads gm on the schematic for
+       ``pirto compare prediction``, which runs in ``make test``, and no row
+       uses it.
    * - R10
      - Noise sources at VINP and VINM are chopped and restored like the
        signal. The chopped reading then equals the unchopped one.
@@ -356,8 +375,9 @@ numbers below are that review's. The fixes are in the architecture document.
      - The headroom module carries the ripple term at every corner. The
        30-sample gain row runs at ss_cold, and the crossing run adds the gain
        bench with mismatch at every 3.0 V corner.
-     - ``pirto:equations`` (headroom), ``chopamp:spec:closed_loop_gain``
-       and ``pirto:case:input_range`` (pending). The output sense of
+     - ``pirto/headroom.py`` with ``tests/test_headroom.py``, and the
+       headroom row of the optimiser. ``chopamp:spec:closed_loop_gain``
+       and ``pirto:case:input_range`` are pending. The output sense of
        ``chopamp_ota`` is resistive, so it stays linear over the span.
    * - R15
      - The new runs broke the CI budget. 118 transients at 25 s and 95 short
@@ -454,11 +474,78 @@ corner, and from ``tests/test_ota_benches.py``.
        80 uA, and the op bench reads 254.7 uA against a hand sum of
        221.3 uA, 15.1 % over the 15 % that the test allows.
      - low
-     - None yet. The supply row has room (276.7 uA at ff_hot against
-       400 uA). The design equations must carry the drain-voltage
-       dependence of the output devices.
-     - ``tests/test_ota_benches.py::test_op_supply_against_hand_sum``, a
-       listed miss (strict xfail), and ``pirto:equations``.
+     - The operating point of ``pirto/opamp.py`` reads the output current
+       from the replica's gate voltage at a drain voltage of VDD/2. For the
+       issue 9 sizing it predicts 229.8 uA at tt against 233.8 uA from the
+       op bench. The hand sum stays a listed miss, now 16.2 % under.
+     - ``tests/test_ota_benches.py::test_op_supply_against_prediction``
+       (5 %), and ``tests/test_ota_benches.py::test_op_supply_against_hand_sum``,
+       a listed miss (strict xfail).
+
+Findings of the issue 9 runs
+============================
+
+These came from the design equations run on the issue 8 sizing with
+``pirto predict``, and from the signoff runs of the sizing that
+``pirto size`` wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - F4
+     - The residual offset of the issue 8 sizing is predicted at 121.0 uV
+       (3 sigma) at ss_hot, against the 50 uV limit. The p cascodes
+       (4 x 10/1 um) are not chopped, and at ss_hot with low resistors the
+       loads sit at VDS 0.351 V against a Vdsat of 0.261 V, so their gds
+       (4.3 uS) refers the cascode mismatch to the input with a gain of
+       only 64.
+     - high
+     - ``pirto size`` holds the residual under 25 uV at every corner. The
+       issue 9 sizing has p cascodes of 6 x 10/2 um and is predicted at
+       23.6 uV at ss_hot.
+     - The offset row of the optimiser (``pirto/predict.py``), and
+       ``chopamp:spec:offset_3sigma`` (pending) until the offset bench
+       exists.
+   * - F5
+     - Equation 3.21 of the thesis weights a cascode's threshold mismatch by
+       gm_c / (1 + gm_c / (gds_below + gds_c)) / gm1, which keeps the
+       cascode's own gds. With the output held by the loop the current
+       error is dVt x gds_below / gm1. Here gds_c is 0.5 to 3.4 times
+       gds_below, so the thesis weight reads 1.5 to 4.4 times high for the
+       residual.
+     - medium
+     - The residual uses the held-output weight. The unchopped sum keeps
+       Equation 3.21, where the cascode terms are small beside the pair and
+       loads.
+     - ``tests/test_offset.py::test_residual_weight_below_equation_3_21``
+       (hand values). The offset bench of the next issue is the comparison
+       with simulation (``chopamp:spec:offset_3sigma``, pending).
+   * - F6
+     - In the issue 8 sizing the stage-2 sink sits 1 mV above its Vdsat at
+       ss_hot, and the stage-2 p cascode 1 mV below it at fs_hot. The
+       benches still met their rows, so the margins were never seen.
+     - medium
+     - Both cascode drop resistors are design variables, and every device
+       must keep 50 mV in the optimiser. The issue 9 sizing keeps 64 mV or
+       more at every locked corner.
+     - The headroom row of the optimiser and ``tests/test_headroom.py``.
+   * - F7
+     - With the issue 9 sizing, the stb_app bench at sf_cold found a false
+       operating point in phase 2 after gmin stepping failed, and printed no
+       margin. The singular-matrix warnings name nets of the extracted
+       network that only dummy units touch.
+     - medium
+     - stb_app ties every node to ground through 1 TOhm
+       (``.option rshunt=1e12``). At tt the margin is unchanged
+       (88.9502 deg with and without it), and sf_cold then reads
+       88.86 deg.
+     - Row ``phase_margin_app`` at sf_cold in the whole signoff run.
 
 Adding an entry
 ===============

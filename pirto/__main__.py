@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from pirto import compare, corners, first_sizing, sweep, switch_noise, tables
+from pirto import compare, corners, predict, prediction, sweep, switch_noise, tables
 from pirto.kit import KitError
 from pirto.layout import write_rfb_parameters
 from pirto.netlist import CELLS, write_cell
@@ -44,7 +44,13 @@ def main(argv=None):
     summary.add_argument("--tables", default=str(tables.TABLES), help="folder of the tables")
 
     comparison = commands.add_parser("compare", help="print a comparison that gates nothing")
-    comparison.add_argument("case", choices=sorted(compare.CASES))
+    comparison.add_argument("case", choices=sorted([*compare.CASES, "offset", "prediction"]))
+    comparison.add_argument("sizing", nargs="?", default=str(prediction.SIZING))
+    comparison.add_argument("--config", default=str(prediction.CONFIG),
+                            help="configuration that holds the gm and offset_static benches")
+    comparison.add_argument("--report", help="report.json of a whole sign-off run; "
+                                             "without it, stb runs at each corner")
+    comparison.add_argument("--samples", type=int, default=prediction.OFFSET_SAMPLES)
 
     switches = commands.add_parser("switch-noise", help="screen the chopper switch noise")
     switches.add_argument("sizing", nargs="?", default=switch_noise.SIZING)
@@ -52,13 +58,26 @@ def main(argv=None):
     switches.add_argument("--runs", default="build/switch_noise", help="folder of the ngspice runs")
     switches.add_argument("--jobs", type=int, default=3, help="parallel ngspice runs")
 
-    first = commands.add_parser("first-sizing",
-                                help="print the table gm values and the nested-Miller prediction")
-    first.add_argument("sizing", nargs="?", default=str(first_sizing.SIZING))
+    figures = commands.add_parser("predict", help="print the predicted figures at each corner")
+    figures.add_argument("sizing", nargs="?", default=str(predict.SIZING))
+
+    sizer = commands.add_parser("size", help="search the design variables of chopamp_ota")
+    sizer.add_argument("sizing", nargs="?", default=str(predict.SIZING))
+    sizer.add_argument("--seed", type=int, default=1)
+    sizer.add_argument("--evaluations", type=int, default=2000)
+    sizer.add_argument("-o", "--out", default=str(predict.SIZING))
+    sizer.add_argument("--workers", type=int, default=1, help="processes that score candidates")
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "first-sizing":
-        return first_sizing.main(arguments)
+    if arguments.command == "size":
+        from pirto import size
+        return size.main(arguments)
+    if arguments.command == "predict":
+        return predict.main(arguments)
+    if arguments.command == "compare" and arguments.case == "prediction":
+        return prediction.main(arguments)
+    if arguments.command == "compare" and arguments.case == "offset":
+        return prediction.offset_main(arguments)
     if arguments.command == "compare":
         return compare.main(arguments)
     if arguments.command == "switch-noise":

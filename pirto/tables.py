@@ -42,11 +42,12 @@ def _bracket(axis, value, label, where, coordinate=None):
                          f"{axis[0]:g} to {axis[-1]:g}")
     if axis.size == 1:
         return 0, (1.0,)
-    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, axis.size - 2))
-    low, high, point = axis[index], axis[index + 1], min(max(value, axis[0]), axis[-1])
+    index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), axis.size - 2)
+    low, high = float(axis[index]), float(axis[index + 1])
+    point = min(max(value, float(axis[0])), float(axis[-1]))
     if coordinate is not None:
         low, high, point = coordinate(low), coordinate(high), coordinate(point)
-    fraction = float(np.clip((point - low) / (high - low), 0.0, 1.0))
+    fraction = min(max((point - low) / (high - low), 0.0), 1.0)
     return index, (1 - fraction, fraction)
 
 
@@ -96,7 +97,7 @@ class Table:
         return self.header["width_um"]
 
     def _threshold(self, length_index, vds, vsb_index, vgs):
-        drain = int(np.flatnonzero(np.isclose(self.vds_v, vds))[0])
+        drain = int(np.flatnonzero(np.abs(self.vds_v - vds) <= 1e-8 + 1e-5 * abs(vds))[0])
         curve = self.values[NAMES.index("vth_v"), length_index, :, drain, vsb_index]
         return _along(self.vgs_v, curve, vgs, False, self.path)
 
@@ -202,7 +203,17 @@ def load_table(path):
     return table
 
 
+_TABLES = {}
+
+
 def _table(device_name, corner, temp_c, folder):
+    key = (device_name, corner, temp_c, str(folder))
+    if key not in _TABLES:
+        _TABLES[key] = _find_table(device_name, corner, temp_c, folder)
+    return _TABLES[key]
+
+
+def _find_table(device_name, corner, temp_c, folder):
     try:
         name = device(device_name).name
     except KitError as error:

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pirto.netlist import render_chopamp, render_ota, render_rfb
+from pirto.opamp import operating_point
 from pirto.sizing import load_sizing
 from pirto.switch_noise import HEADER, format_row, locked_corners, screen, switch_sizes
 from tests.bench_decks import ROOT, BenchError, assemble, bench_text, run_deck
@@ -32,11 +33,13 @@ A0_TOLERANCE_DB = 1.0
 A0_PHASE_WINDOW_DEG = (-175.0, 45.0)
 
 # Hand sum of the designed branch currents from VDD, ladder excluded, at 5 uA a unit:
-# reference 2 x 10, cascode bias 2 x 5, class-AB stacks 2 x 5, stage-1 tail 40,
+# reference 2 x 10, cascode bias 2 x 5, class-AB stacks 2 x 5, stage-1 tail 20,
 # stage-1 CMFB tails 2 x 5, fold sources 2 x 15, fold CMFB parts 2 x 5,
 # output CMFB tail 10, class-AB outputs 2 x 8 x 5.
 UNIT_UA = 5.0
-HAND_SUM_UA = 220.0
+HAND_SUM_UA = 200.0
+# the operating point of pirto/opamp.py carries the output current of finding F3
+PREDICTION_TOLERANCE = 0.05
 SUPPLY_TOLERANCE = 0.15
 
 SWITCH_CURRENT_A = 20e-6
@@ -506,8 +509,8 @@ def test_hand_sum_of_the_sizing():
 
 
 @pytest.mark.xfail(strict=True, raises=SupplyMiss,
-                   reason="each class-AB output unit carries 7.14 uA at tt against the 5 uA of its replica, "
-                          "so the outputs draw 114 uA for 80 and idd is 15.1 % above the hand sum")
+                   reason="each class-AB output unit carries about 7 uA at tt against the 5 uA of its "
+                          "replica, so idd reads 233.8 uA against a hand sum of 201.3 uA, 16.2 % over")
 def test_op_supply_against_hand_sum(op_runs):
     op, bias = op_runs
     for result, name in ((op, "idd_ua"), (bias, "ladder_ua"), (bias, "out_n_unit_ua")):
@@ -526,6 +529,18 @@ def test_op_supply_against_hand_sum(op_runs):
     miss = supply_miss(op.figures["idd_ua"], hand_ua)
     if miss:
         raise SupplyMiss(miss)
+
+
+def test_op_supply_against_prediction(op_runs):
+    op, _ = op_runs
+    corner = next(corner for corner in locked_corners() if corner.name == "tt")
+    predicted_ua = operating_point(load_sizing(SIZING), corner).supply_a * 1e6
+    measured_ua = figure(op.figures, "idd_ua")
+    ratio = predicted_ua / measured_ua
+    print(f"\ncorner tt: idd_ua = {measured_ua:.2f}, predicted {predicted_ua:.2f} uA, "
+          f"ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= PREDICTION_TOLERANCE, \
+        f"predicted supply {predicted_ua:.1f} uA is {ratio:.3f} of {measured_ua:.1f} uA"
 
 
 def test_op_phase_lines_without_the_bug(op_runs):

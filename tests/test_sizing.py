@@ -91,8 +91,8 @@ def test_committed_opamp():
 
 
 def test_mim_capacitance_by_hand():
-    # 42 um square grown by 0.15 um on each side at 2 fF/um^2, four instances
-    hand = 4 * 2e-15 * 42.15 ** 2
+    # 42 um square grown by 0.15 um on each side at 2 fF/um^2, three instances
+    hand = 3 * 2e-15 * 42.15 ** 2
     value = load_sizing(SIZING).ota.cm1.capacitance_f
     print(f"Cm1 = {value * 1e12:.4f} pF, hand {hand * 1e12:.4f} pF")
     assert value == pytest.approx(hand, rel=1e-9)
@@ -116,7 +116,7 @@ def test_mim_capacitance_by_hand():
      'rm = { device = "nokit_res_high_po_0p69"', "not a kit poly resistor"),
     ('device = "nfet_g5v0d10v5"\nw_um = 10.0\nl_um = 2.0',
      'device = "pfet_g5v0d10v5"\nw_um = 10.0\nl_um = 2.0', "must be nfet_g5v0d10v5"),
-    ("tail = 8", "tail = -8", "tail must be positive"),
+    ("tail = 4", "tail = -4", "tail must be positive"),
     ("logic_length_um = 0.5", "logic_length_um = \"half\"", "logic_length_um must be float"),
 ])
 def test_rejected_opamp_values(tmp_path, old, new, message):

@@ -1,0 +1,100 @@
+* chopamp_ota unit transconductances in unity feedback, both static phases
+* Each figure is the gm of the first instance of a device, so the parallel
+* count from the sizing gives the side total. Devices are renumbered by
+* extraction, so this deck runs only on the schematic.
+
+Xdut OUTM OUTP OUTP OUTM OUTP OUTM CM1 CM1 VDD 0 VCM IBIAS CLK HOLD PHASE chopamp_ota
+
+* supply and bias
+VDD VDD 0 {vdd}
+VCM VCM 0 {vdd/2}
+IBIAS VDD IBIAS 10u
+
+* loads
+CLP OUTP 0 10p
+CLM OUTM 0 10p
+
+* divider held, PHASE at 0 V until the gain of EPHASE is set to 1
+VCLK CLK 0 0
+VHOLD HOLD 0 {vdd}
+EPHASE PHASE 0 VDD 0 0
+
+* Start the operating point with the outputs at VCM. From zero, the Newton
+* steps can overshoot until an xhigh_po unit's voltage-dependent body
+* overflows, and ngspice reports an error that voids the run.
+.nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2}
+
+.control
+* results of both phases
+setplot new
+set results = $curplot
+let drift = vector(2) * 0
+let rail = vector(2) * 0
+let rail_ok = vector(2) * 0
+
+foreach phase 1 2
+  * select the phase
+  if $phase = 2
+    alter ephase gain = 1
+  end
+
+  * operating point
+  op
+  let drift_mv = 1000 * abs((v(outp) + v(outm)) / 2 - v(vcm))
+  let {$results}.drift[$phase - 1] = drift_mv
+
+  * unit values, pfet in n convention
+  * A point with the output common mode 100 mV or more from VCM is a false
+  * solution, so its values are not printed.
+  if drift_mv lt 100
+    let gm_pair = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+    let id_pair = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+    let vds_pair = v(xdut.d1a) - v(xdut.t1)
+    let vsb_pair = v(xdut.t1)
+    let gm_pair2 = 1e6 * @m.xdut.xm5p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+    let gm_out_p = 1e6 * @m.xdut.xm9p_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+    let gm_out_n = 1e6 * @m.xdut.xm10p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+    echo "gm_pair_unit_phase{$phase}_us = $&gm_pair"
+    echo "id_pair_unit_phase{$phase}_ua = $&id_pair"
+    echo "vds_pair_phase{$phase}_v = $&vds_pair"
+    echo "vsb_pair_phase{$phase}_v = $&vsb_pair"
+    echo "gm_pair2_unit_phase{$phase}_us = $&gm_pair2"
+    echo "gm_out_p_unit_phase{$phase}_us = $&gm_out_p"
+    echo "gm_out_n_unit_phase{$phase}_us = $&gm_out_n"
+  else
+    echo "gm values not printed: phase $phase, the output common mode is 100 mV or more from VCM"
+  end
+
+  * phase lines against their rails
+  let high = v(vdd)
+  let first = 2 - $phase
+  let second = $phase - 1
+  let ph1 = v(xdut.ph1)
+  let ph1b = v(xdut.ph1b)
+  let ph2 = v(xdut.ph2)
+  let ph2b = v(xdut.ph2b)
+  let distance = vector(4) * 0
+  let distance[0] = abs(ph1 - high * first)
+  let distance[1] = abs(ph1b - high * second)
+  let distance[2] = abs(ph2 - high * second)
+  let distance[3] = abs(ph2b - high * first)
+  let {$results}.rail[$phase - 1] = 1000 * vecmax(distance)
+  let {$results}.rail_ok[$phase - 1] = vecmin(distance lt 1e300)
+  echo "ph1_phase{$phase}_v = $&ph1"
+  echo "ph1b_phase{$phase}_v = $&ph1b"
+  echo "ph2_phase{$phase}_v = $&ph2"
+  echo "ph2b_phase{$phase}_v = $&ph2b"
+end
+
+* larger of the two phases
+setplot $results
+let drift_max = vecmax(drift)
+echo "out_cm_mv = $&drift_max"
+if vecmin(rail_ok) = 1
+  let rail_max = vecmax(rail)
+  echo "phase_rail_mv = $&rail_max"
+else
+  echo "phase_rail_mv not printed: a phase line is not finite"
+end
+.endc
+.end

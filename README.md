@@ -7,9 +7,9 @@ One sizing file, `designs/chopamp/sizing.toml`, drives both the netlists and
 the Magic layouts, so a changed value reaches both views and LVS stays clean.
 
 Today the feedback network `chopamp_rfb` is built and signed off on its own.
-The opamp `chopamp_ota` and the top cell `chopamp` exist as schematics, and
-their static benches (op, stb and stb_app) meet their rows on the schematic
-at every locked corner. The device tables of the two 5 V devices are
+The opamp `chopamp_ota` and the top cell `chopamp` exist as schematics,
+sized by `pirto size`, and their static benches (op, stb and stb_app) meet
+their rows on the schematic at every locked corner. The device tables of the two 5 V devices are
 committed under `tables/`. Everything else of the amplifier, including the
 layouts of `chopamp_ota` and `chopamp`, is listed in `signoff/pending`.
 
@@ -24,7 +24,7 @@ make test   # unit tests, the same build, the guard-ring rule and the whole sign
 
 Each target creates a virtual environment in `.venv` on first use and
 installs the Python packages it needs by name from PyPI (Jinja2, NumPy,
-pytest and KLayout's `klayout` module). Built files go under `build/` and are never
+SciPy, pytest and KLayout's `klayout` module). Built files go under `build/` and are never
 committed.
 
 ## Tools you need
@@ -68,18 +68,26 @@ accuracy, and the mismatch fits.
 
 ## Sizing the opamp
 
-The first sizing of `chopamp_ota` was chosen from the tables and the
-nested-Miller routine, as `doc/chopamp_ota.md` describes. These commands
-print the figures behind it:
+`pirto size` sizes `chopamp_ota` from the device tables and the design
+equations, and `doc/sizing.md` describes the equations, the variables and
+the rows that it holds. The committed sizing was written by it with seed 1
+and 2000 evaluations, which took 5 minutes on 7 worker processes.
 
 ```
-.venv/bin/python -m pirto first-sizing          # table gm values and the nested-Miller prediction per corner
-.venv/bin/python -m pirto compare thesis-nmc    # the thesis worked example beside the thesis values
-.venv/bin/python -m pirto switch-noise          # the chopper switch noise screen at every locked corner
+.venv/bin/python -m pirto predict                 # predicted figures and offset terms per corner
+.venv/bin/python -m pirto size --workers 7        # search and rewrite designs/chopamp/sizing.toml
+.venv/bin/python -m pirto compare prediction      # predicted gm, ugf and margin against the schematic
+.venv/bin/python -m pirto compare offset          # offset equation against 30 unchopped samples
+.venv/bin/python -m pirto compare thesis-nmc      # the thesis worked example beside the thesis values
+.venv/bin/python -m pirto switch-noise            # the chopper switch noise screen at every locked corner
 ```
 
-The thesis comparison gates nothing. The switch screen exits 1 when a switch
-size reads NaN or less than half of 4kT/Ron at any corner.
+`make test` runs `pirto compare prediction` after the sign-off run, with the
+stb figures of that run. It fails when a figure is more than 15 % off, unless
+`pirto:check:prediction` stands in `signoff/pending`, and it also fails when
+that row stands while every figure agrees. The offset and thesis
+comparisons gate nothing. The switch screen exits 1 when a switch size reads
+NaN or less than half of 4kT/Ron at any corner.
 
 ## Working on a cell
 

@@ -122,9 +122,11 @@ phase 1, so the test that expects the lines off their rails is a listed miss
 
 ## How the first sizing was chosen
 
-The values below were chosen with the device tables (`pirto.tables`) and the
-nested-Miller routine (`pirto.nmc`). `pirto first-sizing` prints the table
-figures and the prediction at every locked corner.
+The values below were chosen by hand with the device tables
+(`pirto.tables`) and the nested-Miller routine (`pirto.nmc`). `pirto size`
+has since replaced the stage-1 sizes, the input switches, Cm1, Cm2 and the
+cascode drops, as `doc/sizing.md` describes. The tables below give the first
+sizing and its reasons, and the next section gives what changed.
 
 | Part | Size | Reason |
 |---|---|---|
@@ -156,25 +158,41 @@ The remaining values follow from the currents and headroom above.
 
 The Cm1 and Cm2 trials were ac runs of the opamp in unity feedback with the
 loop opened by a large inductor, at tt and ss_hot. They are not committed.
-The margin factors are therefore measured and not predicted. The
-prediction check against simulation, with its 15 % limit, belongs to the
-design equations (`pirto:check:prediction` in `signoff/pending`).
+
+## The optimised sizing
+
+`pirto size` (seed 1, 2000 evaluations) kept the pair and the input switches
+and changed the following. The design equations put the residual offset of
+the first sizing at 121 uV (3 sigma) at ss_hot, over the 50 uV limit, and
+this is what the new values mend (finding F4 of `doc/design_review.rst`).
+
+| Part | First sizing | Optimised |
+|---|---|---|
+| stage-1 tail | 8 units, 20 uA per side | 4 units, 10 uA per side |
+| n cascodes | 4 x 10/1 um | 8 x 10/0.5 um |
+| p cascodes | 4 x 10/1 um | 6 x 10/2 um |
+| loads | 4 x 20/4 um | 2 x 20/4 um |
+| Cm1 | 4 x 42/42 um, 14.2 pF | 3 x 42/42 um, 10.7 pF |
+| n cascode drop | xhigh_po_0p35, 8 um | 10 um |
+
+The p cascode unit is also the stage-2 cascode (two units) and the vcasp
+diode, so those follow it.
 
 ## Results on the schematic
 
-The signoff runs of issue 8 gave these figures on the schematic of
-`chopamp_ota` and `chopamp` (stb_app simulates the extracted `chopamp_rfb`).
-The rows stay pending until the layouts exist.
+The whole signoff run of issue 9 gave these figures for the optimised sizing
+on the schematic of `chopamp_ota` and `chopamp` (stb_app simulates the
+extracted `chopamp_rfb`). The rows stay pending until the layouts exist.
 
 | Row | Worst value | Corner |
 |---|---|---|
-| dc_gain | 128.7 dB | fs_hot |
-| phase_margin | 66.8 deg | sf_cold |
-| phase_margin_app | 88.1 deg | ss_cold |
-| cm_phase_margin | 68.3 deg | sf_cold |
-| cm1_phase_margin | 69.1 deg | ff_cold |
-| supply_current | 276.7 uA | ff_hot |
-| phase lines | 0.08 mV from the rails | ff_cold |
+| dc_gain | 125.8 dB | fs_hot |
+| phase_margin | 73.4 deg | sf_cold |
+| phase_margin_app | 88.6 deg | ss_cold |
+| cm_phase_margin | 65.4 deg | sf_cold |
+| cm1_phase_margin | 80.5 deg | sf_cold |
+| supply_current | 255.6 uA | ff_hot |
+| phase lines | 0.04 mV from the rails | stb |
 
 ## Operating point convergence
 
@@ -199,5 +217,9 @@ inputs at VCM and clamps those four nets to the rails with bench diodes,
 which are reverse biased at the true operating point. Without the clamps the
 run at ff_hot found a false point with no loop gain at 0.1 Hz, and with a
 nodeset on both sides of a probe source the matrix turned singular and the run
-hung in the transient operating point that ngspice tries last. Each stb_app
-run takes about 4 minutes of one thread.
+hung in the transient operating point that ngspice tries last. The dummy
+units of the extracted network also leave nets that no driven node reaches,
+and at sf_cold the phase-2 point of the optimised sizing then fell to a false
+solution. The bench therefore ties every node to ground through 1 TOhm
+(`.option rshunt=1e12`), which leaves the margin at tt unchanged to the
+printed digit.
