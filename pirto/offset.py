@@ -11,6 +11,9 @@ PFET = "pfet_g5v0d10v5"
 STAGE1_ROLES = ("pair", "ncascode", "pcascode", "load")
 SIGMAS = 3
 
+# residual terms that a static operating point cannot show
+DYNAMIC_TERMS = ("input charge", "duty")
+
 # Divider edge mismatch, the "a few ns in 12.5 us" of the architecture, not measured.
 EDGE_S = 3e-9
 

@@ -111,6 +111,8 @@ def evaluate(sizing, corner):
         "vn_1k_nv": density.total_1k_v_rthz * 1e9,
         "offset_unchopped_sigma_uv": unchopped.total_v * 1e6,
         "offset_3sigma_uv": 3 * residual.total_v * 1e6,
+        "offset_static_sigma_uv": offset.rss(term.sigma_v for term in residual.terms
+                                             if term.name not in offset.DYNAMIC_TERMS) * 1e6,
         "gain_db": closed.closed_loop_db,
         "headroom_mv": room.least.margin_v * 1e3,
         "ripple_mv": room.ripple_v * 1e3,

@@ -90,6 +90,12 @@ class OffsetResult:
     sigma_v: dict
     samples: dict
     missing: tuple
+    predicted_static_v: float = math.nan
+    halves: tuple = ()
+
+    @property
+    def static_sigma_v(self):
+        return statistics.stdev(self.halves) if len(self.halves) > 1 else math.nan
 
     @property
     def complete(self):
@@ -355,6 +361,7 @@ def sample_offsets(out, bench, corner, samples):
     """vos_ph1_uv and vos_ph2_uv of every sample from its run log in V, and what is missing"""
     offsets = {"vos_ph1_uv": [], "vos_ph2_uv": []}
     missing = []
+    halves = []
     for index in range(1, samples + 1):
         log = Path(out) / "spec" / bench / f"{corner}_sample_{index}" / "run.log"
         try:
@@ -369,12 +376,19 @@ def sample_offsets(out, bench, corner, samples):
             reason = re.search(rf"^{name} not printed: (.*)$", text, re.M)
             missing.append(f"sample {index} {name}: "
                            f"{reason[1] if reason else 'no line in ' + str(log)}")
-    return offsets, missing
+
+        # the chopped pair and loads flip sign between the phases, the rest does not
+        if all(name in figures for name in offsets):
+            halves.append(sum(figures[name] for name in offsets) * 0.5e-6)
+    return offsets, missing, halves
 
 
 def compare_offset(predicted_sigma_v, samples=OFFSET_SAMPLES, config=CONFIG, runs=RUNS,
-                   runner=subprocess.run):
-    """Sigma of the unchopped offset per phase over the mismatch samples"""
+                   runner=subprocess.run, predicted_static_v=math.nan):
+    """Sigma of the unchopped offset per phase over the mismatch samples
+
+    Half the sum of the two phases is the part that chopping leaves, short of
+    charge injection and the duty error, and is compared with predicted_static_v."""
     predicted_sigma_v = _finite(predicted_sigma_v, "predicted offset sigma")
     if samples < 3:
         raise PredictionError(f"{samples} samples are too few for a sigma")
@@ -382,7 +396,7 @@ def compare_offset(predicted_sigma_v, samples=OFFSET_SAMPLES, config=CONFIG, run
     text = simulate(config, "offset_static", OFFSET_CORNER, out, samples=samples, cores=2,
                     runner=runner)
     printed = parse_sim_samples(text, "offset_static", OFFSET_CORNER)
-    offsets, missing = sample_offsets(out, "offset_static", OFFSET_CORNER, samples)
+    offsets, missing, halves = sample_offsets(out, "offset_static", OFFSET_CORNER, samples)
 
     # sigma over the samples that printed, checked against signoff's own
     sigmas = {}
@@ -398,7 +412,8 @@ def compare_offset(predicted_sigma_v, samples=OFFSET_SAMPLES, config=CONFIG, run
                 raise PredictionError(f"{name}: the sample logs give sigma {sigma * 1e6:.1f} uV, "
                                       f"signoff printed {shown * 1e6:.1f} uV")
         sigmas[name] = sigma
-    return OffsetResult(predicted_sigma_v, sigmas, offsets, tuple(missing))
+    return OffsetResult(predicted_sigma_v, sigmas, offsets, tuple(missing), predicted_static_v,
+                        tuple(halves))
 
 
 def offset_lines(result):
@@ -408,6 +423,11 @@ def offset_lines(result):
         lines.append(f"{OFFSET_CORNER} {phase}: sigma = {sigma * 1e6:.1f} uV simulated over "
                      f"{len(result.samples[name])} samples, {result.predicted_sigma_v * 1e6:.1f} "
                      f"uV predicted, ratio {result.predicted_sigma_v / sigma:.3f}")
+    if len(result.halves) > 1:
+        lines.append(f"{OFFSET_CORNER} half sum of the phases: sigma = "
+                     f"{result.static_sigma_v * 1e6:.2f} uV over {len(result.halves)} samples, "
+                     f"{result.predicted_static_v * 1e6:.2f} uV predicted from the cascode and "
+                     f"switch terms")
     lines.append("this is a comparison only and gates nothing")
     for miss in result.missing:
         lines.append(f"offset: FAIL, {miss}")
@@ -429,6 +449,7 @@ def check_netlists(sizing, folder=NETLISTS, cells=("chopamp_ota", "chopamp_rfb")
             raise PredictionError(f"{path}: no such netlist") from None
         if body(built) != body(RENDERERS[cell](sizing)):
             raise PredictionError(f"{path} is not rendered from {sizing.path}; rebuild it with make")
+
 
 def _predictor(sizing, corners_by_name):
     def figures(corner):
@@ -465,7 +486,10 @@ def offset_main(arguments):
         predicted = _predictor(sizing, corners)(OFFSET_CORNER)
         sigma = _finite(predicted.get("offset_unchopped_sigma_uv"),
                         "predicted offset_unchopped_sigma_uv") * 1e-6
-        result = compare_offset(sigma, arguments.samples, arguments.config)
+        static = _finite(predicted.get("offset_static_sigma_uv"),
+                         "predicted offset_static_sigma_uv") * 1e-6
+        result = compare_offset(sigma, arguments.samples, arguments.config,
+                                predicted_static_v=static)
     except (SizingError, CornerError, PredictionError) as error:
         print(f"offset: FAIL, {error}", file=sys.stderr)
         return 1

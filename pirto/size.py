@@ -386,7 +386,7 @@ def run(sizing_path, seed, evaluations, *, evaluate, corners, rows, supply, area
           f"{plan.evaluations} of {evaluations} evaluations", flush=True)
     values = ", ".join(f"{variable.name} {variable.choices[index]}"
                        for variable, index in zip(variables, start))
-    print(f"hand sizing: {values}", flush=True)
+    print(f"sizing read: {values}", flush=True)
 
     # Search the grid indices. Deferred updating is used for every worker count, so that one
     # seed gives one result whether or not the candidates are scored in a pool.
@@ -572,9 +572,9 @@ def render(result, source_text):
         raise SizeError(f"[{RFB_TABLE}] must be the last table, not followed by {later[0].strip()}")
     lines[place:place] = _size_tables(result)
 
-    header = [f"{HEADER} with seed {result.seed} and {result.evaluations} evaluations, "
-              "starting from the hand sizing.",
-              "# The design variables hold its values and the [size] tables record the run."]
+    header = [f"{HEADER} with seed {result.seed} and {result.evaluations} evaluations.",
+              "# It chose the design variables, the [size] tables record the run, and every "
+              "other value was chosen by hand."]
     return "\n".join(header + lines) + "\n"
 
 

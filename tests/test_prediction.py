@@ -350,6 +350,18 @@ def test_offset_sigma(tmp_path):
     assert not result.complete
 
 
+def test_offset_half_sum_by_hand(tmp_path):
+    # sample 1 of the captured run: (-695.617 uV + 678.549 uV) / 2 = -8.534 uV
+    result = prediction.compare_offset(800e-6, 30, CONFIG, tmp_path / "runs",
+                                       offset_signoff(tmp_path), predicted_static_v=4e-6)
+    first = result.halves[0]
+    print(f"sample 1 half sum {first * 1e6:.3f} uV, sigma over {len(result.halves)} samples "
+          f"{result.static_sigma_v * 1e6:.2f} uV")
+    assert first == pytest.approx(-8.534e-6, abs=1e-9)
+    assert len(result.halves) == 29
+    assert any("half sum" in line for line in prediction.offset_lines(result))
+
+
 def test_offset_sigma_disagreement_fails(tmp_path):
     text = OFFSET_SAMPLES.read_text().replace("(sigma 735)", "(sigma 700)")
     with pytest.raises(PredictionError, match="signoff printed 700.0 uV"):

@@ -71,7 +71,8 @@ accuracy, and the mismatch fits.
 `pirto size` sizes `chopamp_ota` from the device tables and the design
 equations, and `doc/sizing.md` describes the equations, the variables and
 the rows that it holds. The committed sizing was written by it with seed 1
-and 2000 evaluations, which took 5 minutes on 7 worker processes.
+and 2000 evaluations, which took 4 minutes on 7 worker processes of an
+8-core machine.
 
 ```
 .venv/bin/python -m pirto predict                 # predicted figures and offset terms per corner

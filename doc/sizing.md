@@ -115,3 +115,62 @@ SciPy makes any other number or finds no feasible candidate. The written
 file starts with two lines that name the seed and the count, and its
 `[size]` tables hold the run record and the predicted figures at every
 corner. A rerun with the same seed on that file writes the same bytes.
+
+## Prediction against simulation
+
+`pirto compare prediction` runs `benches/gm.sp` with `signoff sim
+--schematic` at every locked corner and reads the unity-gain frequency and
+phase margin of each corner from the stb runs of a whole signoff run. A
+figure whose ratio of predicted to simulated lies more than 15 % from 1
+fails the check. For the committed sizing, after the signoff run of
+issue 9, it printed:
+
+| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | ugf (MHz) | pm (deg) |
+|---|---|---|---|---|---|
+| tt | 196.2 / 195.8 (1.002) | 191.2 / 192.2 (0.995) | 1629 / 1677 (0.971) | 3.006 / 3.035 (0.991) | 73.01 / 74.41 (0.981) |
+| ss_cold | 246.1 / 244.2 (1.008) | 238.7 / 239.4 (0.997) | 1795 / 1697 (1.058) | 3.387 / 3.41 (0.993) | 72.84 / 74.31 (0.980) |
+| ss_hot | 148.3 / 147.7 (1.004) | 144.8 / 145.4 (0.996) | 1217 / 1261 (0.965) | 2.57 / 2.6 (0.989) | 72.32 / 73.6 (0.983) |
+| ff_cold | 252.7 / 252.3 (1.001) | 245.8 / 246.4 (0.998) | 2173 / 2262 (0.961) | 4.35 / 4.437 (0.980) | 71.93 / 73.9 (0.973) |
+| ff_hot | 151.4 / 151.7 (0.998) | 148.1 / 149.3 (0.992) | 1439 / 1549 (0.929) | 2.063 / 2.069 (0.997) | 74.32 / 75.15 (0.989) |
+| sf_cold | 248.5 / 246.8 (1.007) | 240.8 / 241.9 (0.996) | 1885 / 1765 (1.068) | 4.314 / 4.423 (0.975) | 71.43 / 73.39 (0.973) |
+| fs_hot | 148.2 / 147.2 (1.007) | 144.8 / 145.2 (0.997) | 1260 / 1298 (0.971) | 2.032 / 2.023 (1.004) | 74.11 / 74.7 (0.992) |
+
+Each cell gives predicted / simulated (ratio). The worst is gm3 at ff_hot,
+0.929. The output current behind gm3 is the geometric mean of what the two
+replicas give, and the spread of gm3 (0.929 to 1.068) is the widest of the
+five figures.
+
+`pirto compare offset` runs `benches/offset_static.sp` (HOLD high, inputs at
+VCM, both phases) with 30 mismatch samples at tt. For the committed sizing
+the unchopped sigma is 906.0 uV in each phase against 891.6 uV predicted
+(ratio 0.984). Half the sum of the two phases is the offset that chopping
+leaves, short of charge injection and the duty error. Its sigma is 3.00 uV
+over the 30 samples against 3.90 uV from the cascode and switch terms, so
+the held-output weight of the cascode terms reads 30 % high at tt, where the
+weight of Equation 3.21 would read higher still. Neither comparison gates
+anything. The supply current of the operating point, 229.8 uA at tt, is
+1.7 % under the op bench (233.8 uA), and `tests/test_ota_benches.py` holds
+it within 5 %.
+
+## The committed run
+
+`pirto size --seed 1 --evaluations 2000 --workers 7` made 1980 evaluations
+(90 members, 21 generations) of 1979 distinct candidates in 4 min 4 s, or
+24.7 min of CPU time, on an 8-core machine. The winner predicts 243.0 uA at
+ff, 125 C and 3.6 V and has 15192 um^2 of devices and capacitors, against
+263.0 uA and 18800 um^2 for the first sizing, which missed the offset row
+at ss_hot. A second run with the same seed on the written file gave the
+same bytes. `doc/chopamp_ota.md` lists the values that changed.
+
+| Corner | Residual 3 sigma (uV) | Largest term (uV) | Unchopped sigma (uV) | Noise at 40 kHz (nV/rtHz) | Least headroom (mV) |
+|---|---|---|---|---|---|
+| tt | 11.7 | pcascode Vt 9.5 | 892 | 23.9 | 164 |
+| ss_cold | 10.1 | ncascode Vt 7.4 | 857 | 20.6 | 186 |
+| ss_hot | 23.6 | pcascode Vt 21.4 | 938 | 29.0 | 64 |
+| ff_cold | 10.5 | pcascode Vt 9.2 | 855 | 20.0 | 146 |
+| ff_hot | 14.4 | pcascode Vt 12.7 | 943 | 29.6 | 130 |
+| sf_cold | 11.4 | pcascode Vt 9.6 | 853 | 19.4 | 146 |
+| fs_hot | 16.6 | pcascode Vt 13.1 | 950 | 29.4 | 132 |
+
+These are `pirto predict` figures at the locked corners. The Ron, charge and
+duty terms stay under 1.4 uV at 3 sigma at every corner.
