@@ -546,6 +546,21 @@ These came from the design equations run on the issue 8 sizing with
        (88.9502 deg with and without it), and sf_cold then reads
        88.86 deg.
      - Row ``phase_margin_app`` at sf_cold in the whole signoff run.
+   * - F8
+     - stb_app with 30 mismatch samples at tt (``signoff sim ... stb_app
+       --samples 30``, not part of CI) prints no margin for samples 2 and 9.
+       In phase 2 of sample 2 the operating point has OUTP at 4.07 V and
+       OUTM at 0.0 V, with the stage-1 outputs at 3.30 V and 2.44 V. It is
+       found whichever phase is solved first and with the stage-1 outputs
+       nodeset at vref1. The op and offset_static benches, which use the
+       schematic network, find the true point in all 30 samples (output
+       common mode at most 24.5 mV from VCM). The other 28 stb_app samples
+       read 88.93 deg to 88.97 deg.
+     - medium
+     - None yet. OUTP above VDD cannot be a physical state of this circuit,
+       so the solution is taken for a convergence failure on the extracted
+       network, which F1 already names.
+     - ``pirto:case:false_operating_point`` (pending).
 
 Adding an entry
 ===============
