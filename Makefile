@@ -10,6 +10,7 @@ VPY := $(VENV)/bin/python
 SIZING := designs/chopamp/sizing.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PIRTO_SOURCES := $(wildcard pirto/*.py)
+NETLISTS := build/netlist/chopamp_rfb.spice build/netlist/chopamp_ota.spice build/netlist/chopamp.spice
 
 .PHONY: all test unit build signoff prediction guard-ring pending tables clean
 
@@ -23,10 +24,9 @@ $(VENV)/installed: Makefile
 		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'scipy>=1.11' 'pytest>=7' 'klayout>=0.30' \
 		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
-unit: $(VENV)/installed
+# the prediction tests read the built netlists
+unit: $(VENV)/installed $(NETLISTS)
 	@start=$$(date +%s); $(VPY) -m pytest -v -rxX tests && echo "step unit: $$(( $$(date +%s) - start )) s"
-
-NETLISTS := build/netlist/chopamp_rfb.spice build/netlist/chopamp_ota.spice build/netlist/chopamp.spice
 
 build: $(NETLISTS) build/layout/chopamp_rfb.gds
 
