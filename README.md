@@ -100,9 +100,10 @@ signoff sim signoff/chopamp.toml stb --corner ss_hot --schematic
 signoff run signoff/chopamp.toml --only drc,lvs
 ```
 
-Only a whole `signoff run` signs off. A whole run takes about 25 minutes on
-two cores, most of it in the stb_app bench, whose operating point with the
-extracted network is slow to find (`doc/chopamp_ota.md`). `signoff extract signoff/chopamp.toml
+Only a whole `signoff run` signs off. A whole run took 8 minutes on two
+cores in the CI run of issue 9, most of it in the stb_app bench, whose
+operating point with the extracted network is slow to find
+(`doc/chopamp_ota.md`). `make test` took 13 minutes in all. `signoff extract signoff/chopamp.toml
 chopamp_rfb` writes the extracted netlist to `build/extracted/` in seconds.
 
 ## Repository
