@@ -55,8 +55,20 @@ def cascode_ohm(cascode_gm_s, cascode_gds_s, below_gds_s):
     return (gm + gds + below) / (gds * below)
 
 
-def stage_gain(gm_s, up_ohm, down_ohm):
-    return _positive("gm", gm_s) * parallel_ohm(up_ohm, down_ohm)
+def stage1_ohm(devices):
+    """Output resistance of stage 1, both cascodes over their devices"""
+    down = cascode_ohm(devices["ncascode"].gm_s, devices["ncascode"].gds_s, devices["pair"].gds_s)
+    up = cascode_ohm(devices["pcascode"].gm_s, devices["pcascode"].gds_s, devices["load"].gds_s)
+    return parallel_ohm(up, down)
+
+
+def stage2_ohm(devices):
+    """Output resistance of the folded cascode, the fold source and pair2 under its cascode"""
+    folded_gds = devices["fold"].gds_s + devices["pair2"].gds_s
+    up = cascode_ohm(devices["fold_cascode"].gm_s, devices["fold_cascode"].gds_s, folded_gds)
+    down = cascode_ohm(devices["sink_cascode"].gm_s, devices["sink_cascode"].gds_s,
+                       devices["sink"].gds_s)
+    return parallel_ohm(up, down)
 
 
 def output_gain(n_gm_s, p_gm_s, n_gds_s, p_gds_s, sense_ohm, network_ohm):
@@ -104,20 +116,9 @@ def gain(point, network):
     try:
         devices = _devices(point)
 
-        # load stage 1 with both cascodes
-        down1 = cascode_ohm(devices["ncascode"].gm_s, devices["ncascode"].gds_s,
-                            devices["pair"].gds_s)
-        up1 = cascode_ohm(devices["pcascode"].gm_s, devices["pcascode"].gds_s,
-                          devices["load"].gds_s)
-        a1 = stage_gain(devices["pair"].gm_s, up1, down1)
-
-        # fold stage 2 over pair2
-        folded_gds = devices["fold"].gds_s + devices["pair2"].gds_s
-        up2 = cascode_ohm(devices["fold_cascode"].gm_s, devices["fold_cascode"].gds_s,
-                          folded_gds)
-        down2 = cascode_ohm(devices["sink_cascode"].gm_s, devices["sink_cascode"].gds_s,
-                            devices["sink"].gds_s)
-        a2 = stage_gain(devices["pair2"].gm_s, up2, down2)
+        # cascoded stages 1 and 2
+        a1 = devices["pair"].gm_s * stage1_ohm(devices)
+        a2 = devices["pair2"].gm_s * stage2_ohm(devices)
 
         # load the output stage
         r1, r2 = point.r1_ohm, point.r2_ohm

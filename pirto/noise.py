@@ -4,7 +4,7 @@ import math
 import numbers
 from dataclasses import dataclass, fields
 
-from pirto import offset
+from pirto import gain, offset
 
 BOLTZMANN = 1.380649e-23
 KELVIN_OFFSET = 273.15
@@ -107,8 +107,8 @@ def resistor_term_v_rthz(r1_ohm, temp_c):
 
 def switch_term_v_rthz(n_ron_ohm, p_ron_ohm, temp_c):
     # count one conducting transmission gate per leg
-    n_ohm, p_ohm = _positive("input_n Ron", n_ron_ohm), _positive("input_p Ron", p_ron_ohm)
-    gate_ohm = n_ohm * p_ohm / (n_ohm + p_ohm)
+    gate_ohm = gain.parallel_ohm(_positive("input_n Ron", n_ron_ohm),
+                                 _positive("input_p Ron", p_ron_ohm))
     return math.sqrt(2 * 4 * BOLTZMANN * _kelvin(temp_c) * gate_ohm)
 
 

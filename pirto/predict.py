@@ -64,26 +64,21 @@ def stages(point):
     device = point.devices
     pair, ncascode, pcascode, load = (device[role] for role in
                                       ("pair", "ncascode", "pcascode", "load"))
-    down = ncascode.gm_s / (ncascode.gds_s * pair.gds_s)
-    up = pcascode.gm_s / (pcascode.gds_s * load.gds_s)
-    fold, fold_cascode, sink, sink_cascode, pair2 = (device[role] for role in (
-        "fold", "fold_cascode", "sink", "sink_cascode", "pair2"))
-    up2 = fold_cascode.gm_s / (fold_cascode.gds_s * (fold.gds_s + pair2.gds_s))
-    down2 = sink_cascode.gm_s / (sink_cascode.gds_s * sink.gds_s)
+    fold, fold_cascode, pair2 = device["fold"], device["fold_cascode"], device["pair2"]
     out_n, out_p = device["out_n"], device["out_p"]
-    r3 = 1 / (out_n.gds_s + out_p.gds_s + 1 / point.sense_ohm)
 
     switch = point.switches
-    ron = 1 / (1 / switch["input_n"].ron_ohm + 1 / switch["input_p"].ron_ohm)
+    ron = gain.parallel_ohm(switch["input_n"].ron_ohm, switch["input_p"].ron_ohm)
     poles = (nmc.switch_pole_hz(ron, pair.cgg_f),
              ncascode.gm_s / (2 * math.pi * (ncascode.cgg_f + pair.cdd_f)),
              pcascode.gm_s / (2 * math.pi * (pcascode.cgg_f + load.cdd_f)),
              fold_cascode.gm_s / (2 * math.pi * (fold_cascode.cgg_f + fold.cdd_f + pair2.cdd_f)))
     return nmc.Stages(
         gm1_s=pair.gm_s, gm2_s=pair2.gm_s, gm3_s=out_n.gm_s + out_p.gm_s,
-        r1_ohm=down * up / (down + up), c1_f=pair2.cgg_f + ncascode.cdd_f + pcascode.cdd_f,
-        r2_ohm=up2 * down2 / (up2 + down2), c2_f=out_n.cgg_f + out_p.cgg_f,
-        r3_ohm=r3, load_f=point.load_f + out_n.cdd_f + out_p.cdd_f,
+        r1_ohm=gain.stage1_ohm(device), c1_f=pair2.cgg_f + ncascode.cdd_f + pcascode.cdd_f,
+        r2_ohm=gain.stage2_ohm(device), c2_f=out_n.cgg_f + out_p.cgg_f,
+        r3_ohm=gain.parallel_ohm(1 / (out_n.gds_s + out_p.gds_s), point.sense_ohm),
+        load_f=point.load_f + out_n.cdd_f + out_p.cdd_f,
         cm1_f=point.cm1_f, cm2_f=point.cm2_f, rm_ohm=point.rm_ohm, extra_poles_hz=poles)
 
 
