@@ -12,11 +12,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PIRTO_SOURCES := $(wildcard pirto/*.py)
 NETLISTS := build/netlist/chopamp_rfb.spice build/netlist/chopamp_ota.spice build/netlist/chopamp.spice
 
-.PHONY: all test unit build signoff prediction guard-ring pending tables clean
+.PHONY: all test unit build signoff prediction cm1-window guard-ring pending tables clean
 
 all: build guard-ring signoff
 
-test: unit build guard-ring signoff prediction
+test: unit build guard-ring signoff cm1-window prediction
 
 # Python environment, packages by name
 $(VENV)/installed: Makefile
@@ -24,11 +24,11 @@ $(VENV)/installed: Makefile
 		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'scipy>=1.11' 'pytest>=7' 'klayout>=0.30' \
 		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
-# the prediction tests read the built netlists
-unit: $(VENV)/installed $(NETLISTS)
+# the prediction and transient guard tests read the built netlists and start points
+unit: $(VENV)/installed $(NETLISTS) build/nodeset/chopamp.ns
 	@start=$$(date +%s); $(VPY) -m pytest -v -rxX tests && echo "step unit: $$(( $$(date +%s) - start )) s"
 
-build: $(NETLISTS) build/layout/chopamp_rfb.gds
+build: $(NETLISTS) build/nodeset/chopamp.ns build/layout/chopamp_rfb.gds
 
 # Device tables, committed; a full sweep takes minutes on every core
 tables: $(VENV)/installed
@@ -38,6 +38,11 @@ tables: $(VENV)/installed
 # Schematic netlists, one per cell
 build/netlist/%.spice: $(SIZING) $(wildcard netlist/*.j2) $(PIRTO_SOURCES) $(VENV)/installed
 	$(VPY) -m pirto netlist $(SIZING) -o build/netlist --cell $*
+
+# Bench start points from the tt operating point of the schematic
+build/nodeset/chopamp.ns: $(NETLISTS) $(VENV)/installed
+	@start=$$(date +%s); $(VPY) -m pirto nodeset --netlists build/netlist -o build/nodeset \
+		&& echo "step nodeset: $$(( $$(date +%s) - start )) s"
 
 # Layout
 build/layout/chopamp_rfb.params.tcl: $(SIZING) $(PIRTO_SOURCES) $(VENV)/installed
@@ -64,6 +69,11 @@ signoff: build pending
 prediction: build $(VENV)/installed
 	@start=$$(date +%s); $(VPY) -m pirto compare prediction --report build/signoff/chopamp/report.json \
 		&& echo "step prediction: $$(( $$(date +%s) - start )) s"
+
+# Stage-1 output common mode of the offset samples of the last whole sign-off run
+cm1-window: $(VENV)/installed
+	@start=$$(date +%s); $(VPY) -m pirto cm1-window --runs build/signoff/chopamp/spec/offset \
+		&& echo "step cm1-window: $$(( $$(date +%s) - start )) s"
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

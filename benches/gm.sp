@@ -19,9 +19,11 @@ VCLK CLK 0 0
 VHOLD HOLD 0 {vdd}
 EPHASE PHASE 0 VDD 0 0
 
-* Start the operating point with the outputs at VCM. From zero, the Newton
-* steps can overshoot until an xhigh_po unit's voltage-dependent body
-* overflows, and ngspice reports an error that voids the run.
+* Start the inner nets at the tt solution, and the outputs, which are also
+* the summing nodes, at VCM. From zero, the Newton steps can overshoot until
+* an xhigh_po unit's voltage-dependent body overflows, or turns negative and
+* holds a false solution with nodes outside the rails.
+.include $ROOT/build/nodeset/chopamp_ota.ns
 .nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2}
 
 .control
@@ -31,6 +33,15 @@ set results = $curplot
 let drift = vector(2) * 0
 let rail = vector(2) * 0
 let rail_ok = vector(2) * 0
+let beyond = vector(2) * 0
+let inside = vector(2) * 0
+let gm_pair = vector(2) * 0
+let id_pair = vector(2) * 0
+let vds_pair = vector(2) * 0
+let vsb_pair = vector(2) * 0
+let gm_pair2 = vector(2) * 0
+let gm_out_p = vector(2) * 0
+let gm_out_n = vector(2) * 0
 
 foreach phase 1 2
   * select the phase
@@ -40,33 +51,32 @@ foreach phase 1 2
 
   * operating point
   op
+  let high = v(vdd)
   let drift_mv = 1000 * abs((v(outp) + v(outm)) / 2 - v(vcm))
   let {$results}.drift[$phase - 1] = drift_mv
 
+  * outputs against the rails
+  let out_p = v(outp)
+  let out_m = v(outm)
+  let levels = vector(2) * 0
+  let levels[0] = out_p
+  let levels[1] = out_m
+  let excess = (abs(levels) + abs(levels - high) - high) / 2
+  let {$results}.beyond[$phase - 1] = 1000 * vecmax(excess)
+  let {$results}.inside[$phase - 1] = vecmin(excess le 0.3)
+  echo "outp_phase{$phase}_v = $&out_p"
+  echo "outm_phase{$phase}_v = $&out_m"
+
   * unit values, pfet in n convention
-  * A point with the output common mode 100 mV or more from VCM is a false
-  * solution, so its values are not printed.
-  if drift_mv lt 100
-    let gm_pair = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
-    let id_pair = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[id]
-    let vds_pair = v(xdut.d1a) - v(xdut.t1)
-    let vsb_pair = v(xdut.t1)
-    let gm_pair2 = 1e6 * @m.xdut.xm5p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
-    let gm_out_p = 1e6 * @m.xdut.xm9p_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
-    let gm_out_n = 1e6 * @m.xdut.xm10p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
-    echo "gm_pair_unit_phase{$phase}_us = $&gm_pair"
-    echo "id_pair_unit_phase{$phase}_ua = $&id_pair"
-    echo "vds_pair_phase{$phase}_v = $&vds_pair"
-    echo "vsb_pair_phase{$phase}_v = $&vsb_pair"
-    echo "gm_pair2_unit_phase{$phase}_us = $&gm_pair2"
-    echo "gm_out_p_unit_phase{$phase}_us = $&gm_out_p"
-    echo "gm_out_n_unit_phase{$phase}_us = $&gm_out_n"
-  else
-    echo "gm values not printed: phase $phase, the output common mode is 100 mV or more from VCM"
-  end
+  let {$results}.gm_pair[$phase - 1] = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+  let {$results}.id_pair[$phase - 1] = 1e6 * @m.xdut.xm1a_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let {$results}.vds_pair[$phase - 1] = v(xdut.d1a) - v(xdut.t1)
+  let {$results}.vsb_pair[$phase - 1] = v(xdut.t1)
+  let {$results}.gm_pair2[$phase - 1] = 1e6 * @m.xdut.xm5p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+  let {$results}.gm_out_p[$phase - 1] = 1e6 * @m.xdut.xm9p_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+  let {$results}.gm_out_n[$phase - 1] = 1e6 * @m.xdut.xm10p_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
 
   * phase lines against their rails
-  let high = v(vdd)
   let first = 2 - $phase
   let second = $phase - 1
   let ph1 = v(xdut.ph1)
@@ -86,15 +96,60 @@ foreach phase 1 2
   echo "ph2b_phase{$phase}_v = $&ph2b"
 end
 
-* larger of the two phases
+* refuse a false solution
 setplot $results
+let true_point = vecmin(inside)
+foreach phase 1 2
+  if inside[$phase - 1] = 0
+    let worst = beyond[$phase - 1]
+    echo "run refused: phase $phase has an output $&worst mV outside the rails, more than 300 mV"
+  end
+end
+
+* unit values of each phase
+* A point with the output common mode 100 mV or more from VCM is a false
+* solution, so its values are not printed.
+foreach phase 1 2
+  if true_point = 0
+    echo "gm values not printed: phase $phase, an output is more than 0.3 V outside the rails"
+  else
+    if drift[$phase - 1] lt 100
+      let slot = $phase - 1
+      let value = gm_pair[slot]
+      echo "gm_pair_unit_phase{$phase}_us = $&value"
+      let value = id_pair[slot]
+      echo "id_pair_unit_phase{$phase}_ua = $&value"
+      let value = vds_pair[slot]
+      echo "vds_pair_phase{$phase}_v = $&value"
+      let value = vsb_pair[slot]
+      echo "vsb_pair_phase{$phase}_v = $&value"
+      let value = gm_pair2[slot]
+      echo "gm_pair2_unit_phase{$phase}_us = $&value"
+      let value = gm_out_p[slot]
+      echo "gm_out_p_unit_phase{$phase}_us = $&value"
+      let value = gm_out_n[slot]
+      echo "gm_out_n_unit_phase{$phase}_us = $&value"
+    else
+      echo "gm values not printed: phase $phase, the output common mode is 100 mV or more from VCM"
+    end
+  end
+end
+
+* larger of the two phases
 let drift_max = vecmax(drift)
 echo "out_cm_mv = $&drift_max"
-if vecmin(rail_ok) = 1
-  let rail_max = vecmax(rail)
-  echo "phase_rail_mv = $&rail_max"
+if true_point = 0
+  echo "phase_rail_mv not printed: an output is more than 0.3 V outside the rails"
 else
-  echo "phase_rail_mv not printed: a phase line is not finite"
+  if vecmin(rail_ok) = 1
+    let rail_max = vecmax(rail)
+    echo "phase_rail_mv = $&rail_max"
+  else
+    echo "phase_rail_mv not printed: a phase line is not finite"
+  end
 end
+
+* run time
+rusage time
 .endc
 .end

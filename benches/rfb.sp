@@ -28,5 +28,8 @@ let gain_pos = gain * (gain gt 0) + 1e-10 * (gain le 0)
 let gain_db_vec = 20 * log10(gain_pos)
 echo "gain_lin = $&gain"
 echo "gain_db = $&gain_db_vec"
+
+* run time
+rusage time
 .endc
 .end

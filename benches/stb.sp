@@ -41,10 +41,12 @@ VCLK CLK 0 0
 VHOLD HOLD 0 {vdd}
 EPHASE PHASE 0 VDD 0 0
 
-* Start the operating point with the outputs at VCM. From zero, the Newton
-* steps can overshoot until an xhigh_po unit's voltage-dependent body
-* overflows, and ngspice reports an error that voids the run.
-.nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2}
+* Start the inner nets at the tt solution, and the outputs and summing nodes
+* at VCM. From zero, the Newton steps can overshoot until an xhigh_po unit's
+* voltage-dependent body overflows, or turns negative and holds a false
+* solution with nodes outside the rails.
+.include $ROOT/build/nodeset/chopamp_ota.ns
+.nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2} v(INP)={vdd/2} v(INM)={vdd/2}
 
 .control
 * results of both phases, slot 2 * (loop - 1) + (phase - 1)
@@ -58,6 +60,8 @@ let margin = vector(6) * 0
 let found = vector(6) * 0
 let rail = vector(2) * 0
 let rail_ok = vector(2) * 0
+let beyond = vector(2) * 0
+let inside = vector(2) * 0
 
 foreach phase 1 2
   * select the phase
@@ -65,9 +69,27 @@ foreach phase 1 2
     alter ephase gain = 1
   end
 
-  * phase lines against their rails
+  * outputs and summing nodes against the rails
   op
   let high = v(vdd)
+  let out_p = v(outp)
+  let out_m = v(outm)
+  let sum_p = v(inp)
+  let sum_m = v(inm)
+  let levels = vector(4) * 0
+  let levels[0] = out_p
+  let levels[1] = out_m
+  let levels[2] = sum_p
+  let levels[3] = sum_m
+  let excess = (abs(levels) + abs(levels - high) - high) / 2
+  let {$results}.beyond[$phase - 1] = 1000 * vecmax(excess)
+  let {$results}.inside[$phase - 1] = vecmin(excess le 0.3)
+  echo "outp_phase{$phase}_v = $&out_p"
+  echo "outm_phase{$phase}_v = $&out_m"
+  echo "inp_phase{$phase}_v = $&sum_p"
+  echo "inm_phase{$phase}_v = $&sum_m"
+
+  * phase lines against their rails
   let first = 2 - $phase
   let second = $phase - 1
   let ph1 = v(xdut.ph1)
@@ -191,34 +213,51 @@ foreach phase 1 2
   end
 end
 
-* worse of the two phases
+* refuse a false solution
 setplot $results
-if vecmin(a0_ok) = 1
-  let a0_min = vecmin(a0)
-  echo "a0_db = $&a0_min"
-else
-  echo "a0_db not printed: the differential loop gain at 1 Hz is not finite with the right sign in both phases"
-end
-if found[0] * found[1] = 1
-  let ugf_min = vecmin(crossing[0, 1])
-  echo "ugf_hz = $&ugf_min"
-else
-  echo "ugf_hz not printed: no differential crossing in both phases"
-end
-foreach loop 1 2 3
-  let slot = 2 * ($loop - 1)
-  if found[slot] * found[slot + 1] = 1
-    let margin_min = vecmin(margin[slot, slot + 1])
-    echo "$figures[$loop] = $&margin_min"
-  else
-    echo "$figures[$loop] not printed: no crossing in both phases"
+let true_point = vecmin(inside)
+foreach phase 1 2
+  if inside[$phase - 1] = 0
+    let worst = beyond[$phase - 1]
+    echo "run refused: phase $phase has an output or summing node $&worst mV outside the rails, more than 300 mV"
   end
 end
-if vecmin(rail_ok) = 1
-  let rail_max = vecmax(rail)
-  echo "phase_rail_mv = $&rail_max"
+if true_point = 0
+  foreach name a0_db ugf_hz pm_deg pm_cm_deg pm_cm1_deg phase_rail_mv
+    echo "$name not printed: an output or summing node is more than 0.3 V outside the rails"
+  end
 else
-  echo "phase_rail_mv not printed: a phase line is not finite"
+  * worse of the two phases
+  if vecmin(a0_ok) = 1
+    let a0_min = vecmin(a0)
+    echo "a0_db = $&a0_min"
+  else
+    echo "a0_db not printed: the differential loop gain at 1 Hz is not finite with the right sign in both phases"
+  end
+  if found[0] * found[1] = 1
+    let ugf_min = vecmin(crossing[0, 1])
+    echo "ugf_hz = $&ugf_min"
+  else
+    echo "ugf_hz not printed: no differential crossing in both phases"
+  end
+  foreach loop 1 2 3
+    let slot = 2 * ($loop - 1)
+    if found[slot] * found[slot + 1] = 1
+      let margin_min = vecmin(margin[slot, slot + 1])
+      echo "$figures[$loop] = $&margin_min"
+    else
+      echo "$figures[$loop] not printed: no crossing in both phases"
+    end
+  end
+  if vecmin(rail_ok) = 1
+    let rail_max = vecmax(rail)
+    echo "phase_rail_mv = $&rail_max"
+  else
+    echo "phase_rail_mv not printed: a phase line is not finite"
+  end
 end
+
+* run time
+rusage time
 .endc
 .end

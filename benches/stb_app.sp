@@ -34,7 +34,8 @@ EPHASE PHASE 0 VDD 0 0
 * nodes far outside the supply, and the voltage-dependent bodies of the
 * xhigh_po units in the network then turn singular or converge to a false
 * solution. At the true operating point the diodes are reverse biased and
-* carry femtoamperes.
+* carry femtoamperes. The inner nets of the opamp start at the tt solution.
+.include $ROOT/build/nodeset/chopamp_ota.ns
 .nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2} v(INP)={vdd/2} v(INM)={vdd/2}
 
 * Tie every node to ground through 1 TOhm. Nodes of the extracted network
@@ -42,6 +43,11 @@ EPHASE PHASE 0 VDD 0 0
 * phase-2 solution then fell through gmin stepping to a false point with no
 * loop gain. 1 TOhm is four decades above the stage-1 output resistance.
 .option rshunt=1e12
+
+* Allow 1000 Newton iterations before gmin stepping. From the tt start point
+* Newton can need more than 500 at ff_cold, and gmin stepping or the transient
+* operating point that follows takes many times as long.
+.option itl1=1000
 .model clamp d is=1e-15 n=1
 DCLAMP1 OUTP VDD clamp
 DCLAMP2 0 OUTP clamp
@@ -61,6 +67,8 @@ let margin = vector(2) * 0
 let found = vector(2) * 0
 let rail = vector(2) * 0
 let rail_ok = vector(2) * 0
+let beyond = vector(2) * 0
+let inside = vector(2) * 0
 
 foreach phase 1 2
   * select the phase
@@ -68,9 +76,27 @@ foreach phase 1 2
     alter ephase gain = 1
   end
 
-  * phase lines against their rails
+  * outputs and summing nodes against the rails
   op
   let high = v(vdd)
+  let out_p = v(outp)
+  let out_m = v(outm)
+  let sum_p = v(inp)
+  let sum_m = v(inm)
+  let levels = vector(4) * 0
+  let levels[0] = out_p
+  let levels[1] = out_m
+  let levels[2] = sum_p
+  let levels[3] = sum_m
+  let excess = (abs(levels) + abs(levels - high) - high) / 2
+  let {$results}.beyond[$phase - 1] = 1000 * vecmax(excess)
+  let {$results}.inside[$phase - 1] = vecmin(excess le 0.3)
+  echo "outp_phase{$phase}_v = $&out_p"
+  echo "outm_phase{$phase}_v = $&out_m"
+  echo "inp_phase{$phase}_v = $&sum_p"
+  echo "inm_phase{$phase}_v = $&sum_m"
+
+  * phase lines against their rails
   let first = 2 - $phase
   let second = $phase - 1
   let ph1 = v(xdut.ph1)
@@ -143,21 +169,38 @@ foreach phase 1 2
   let {$results}.found[$phase - 1] = ok
 end
 
-* worse of the two phases
+* refuse a false solution
 setplot $results
-if found[0] * found[1] = 1
-  let margin_min = vecmin(margin)
-  let ugf_min = vecmin(crossing)
-  echo "pm_deg = $&margin_min"
-  echo "ugf_hz = $&ugf_min"
-else
-  echo "pm_deg not printed: no crossing in both phases"
+let true_point = vecmin(inside)
+foreach phase 1 2
+  if inside[$phase - 1] = 0
+    let worst = beyond[$phase - 1]
+    echo "run refused: phase $phase has an output or summing node $&worst mV outside the rails, more than 300 mV"
+  end
 end
-if vecmin(rail_ok) = 1
-  let rail_max = vecmax(rail)
-  echo "phase_rail_mv = $&rail_max"
+if true_point = 0
+  foreach name pm_deg ugf_hz phase_rail_mv
+    echo "$name not printed: an output or summing node is more than 0.3 V outside the rails"
+  end
 else
-  echo "phase_rail_mv not printed: a phase line is not finite"
+  * worse of the two phases
+  if found[0] * found[1] = 1
+    let margin_min = vecmin(margin)
+    let ugf_min = vecmin(crossing)
+    echo "pm_deg = $&margin_min"
+    echo "ugf_hz = $&ugf_min"
+  else
+    echo "pm_deg not printed: no crossing in both phases"
+  end
+  if vecmin(rail_ok) = 1
+    let rail_max = vecmax(rail)
+    echo "phase_rail_mv = $&rail_max"
+  else
+    echo "phase_rail_mv not printed: a phase line is not finite"
+  end
 end
+
+* run time
+rusage time
 .endc
 .end

@@ -17,7 +17,7 @@ What exists now
 
 The feedback network ``chopamp_rfb`` is built and laid out. The opamp
 ``chopamp_ota`` and the top cell ``chopamp`` exist as schematics with their
-static benches. The items below are the only ones that the tables name as
+benches. The items below are the only ones that the tables name as
 covering anything today. All other covers are pending keys.
 
 .. list-table::
@@ -92,6 +92,59 @@ covering anything today. All other covers are pending keys.
        of R1 and R2 in the netlist, and the gain spread and R1 noise
        equations against hand values
      - Runs with ``make unit``
+   * - Rows ``noise_40k``, ``offset_3sigma``, ``offset_nominal``,
+       ``closed_loop_gain`` and ``startup``
+     - The noise bench (.noise with the thermal noise of the xhigh_po
+       units added) and the offset, gain and startup transients, whose
+       records ``benches/chopped.py`` checks for phase edges and rails
+       before it prints the figures
+     - Met, pending on the layout of ``chopamp``: noise at most
+       29.31 nV/rtHz (fs_hot), offset 9.68 uV at 3 sigma over 30 samples
+       at tt, gain 39.991 dB to 40.000 dB, start-up at most 11.39 us
+       (ss_cold) (signoff run of issue 16)
+   * - Project rows ``fullscale_gain`` and ``clock_duty``
+     - The static full-scale bench with 30 samples at ss_cold, and the duty
+       bench at 40 % and 60 % CLK duty with \|2D - 1| under 1e-3
+     - ``fullscale_gain`` not measured: 29 of 30 samples read 39.920 dB to
+       40.058 dB, and sample 14 is refused in the xhigh_po false state
+       (pending, ``doc/chopped.md``); \|2D - 1| at most 4.9e-5 (fs_hot)
+       (signoff run of issue 16)
+   * - Faults ``halved_cm1`` and ``swapped_demodulator``
+     - Cm1 halved in the sizing loader, which must fail
+       ``spec:phase_margin``, and the phases of the chopper at the
+       input-pair drains swapped in the netlist, which must fail
+       ``spec:closed_loop_gain``
+     - Both caught: ``halved_cm1`` by ``spec:phase_margin`` at 5 of 7
+       corners, least 43.92 deg at sf_cold; ``swapped_demodulator`` by
+       ``spec:closed_loop_gain`` at -200 dB at all 7 corners, latched at
+       the rails (whole signoff run of issue 16)
+   * - ``pirto:check:cm1_window``
+     - The stage-1 output common mode of each of the 30 offset samples
+       inside the window of ``pirto/headroom.py``
+     - Pass, 1.966 V to 1.993 V inside 1.373 V to 2.610 V; runs in
+       ``make test`` after the sign-off
+   * - Bench start points
+     - ``pirto nodeset`` writes ``build/nodeset/chopamp.ns`` and
+       ``build/nodeset/chopamp_ota.ns`` from the tt operating point of the
+       schematic, and ``build/nodeset/chopamp_ss_cold.ns`` from ss_cold for
+       the fullscale bench. Every amplifier bench includes its file, starts
+       both outputs and both summing nodes at VCM, and refuses a run with
+       any of them more than 0.3 V outside the rails.
+     - Built by ``make build``
+   * - ``tests/test_chopped.py``, ``tests/test_transient_guards.py``,
+       ``tests/test_noise_bench.py``, ``tests/test_fullscale_bench.py``,
+       ``tests/test_rail_guard.py`` and ``tests/test_cm1_window.py``
+     - The edge and rail guards of the transients, with a copy of the
+       offset deck whose step glitches the divider and a copy started in
+       the false state, the added noise part against a linear-resistor
+       deck, the refusal of a negative full-scale gain, the refusal of
+       a false state by the static benches, and the window check on
+       prepared logs
+     - Runs with ``make unit``; the flipped stage-1 case of the fullscale
+       test is a listed miss (R30)
+   * - ``doc/budget.md``
+     - The time of every bench on two cores
+     - Times of the CI run of issue 16
 
 Findings of the plan review
 ===========================
@@ -557,10 +610,376 @@ These came from the design equations run on the issue 8 sizing with
        common mode at most 24.5 mV from VCM). The other 28 stb_app samples
        read 88.93 deg to 88.97 deg.
      - medium
-     - None yet. OUTP above VDD cannot be a physical state of this circuit,
-       so the solution is taken for a convergence failure on the extracted
-       network, which F1 already names.
-     - ``pirto:case:false_operating_point`` (pending).
+     - None in the circuit. The point is the false state of the xhigh_po
+       model (R24). stb_app starts from the tt operating point written by
+       ``pirto nodeset`` and refuses a point more than 0.3 V outside the
+       rails.
+     - stb_app with 30 samples at tt, and at every corner with one cascode
+       unit's drain and source swapped, all on the true point
+       (``doc/operating_point.md``, runs of issue 16); without the start
+       point, samples 2 and 9 fall into the false state again and are
+       refused.
+
+Findings of the issue 16 runs
+=============================
+
+These came from the chopped benches and their trial runs on the schematic,
+and from the helpers' probes of the static benches (issue 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - F9
+     - A PULSE source of a 12.5 us period from 1 us drops the breakpoint at
+       the end of its eighth rising edge (88.5 us): the first step after that
+       edge is 1.97 ns against 0.5 ns at every other edge (a 1 kOhm, 1 pF
+       probe deck). At that edge the divider skipped a toggle in gain runs
+       at tt and ss_hot, even with chgtol of 1 fC, so the level averages
+       read 2 % low, and earlier trial runs landed in the false state or
+       glitched at later edges.
+     - high
+     - Every chopped deck writes CLK as a PWL source, edge by edge, which
+       keeps every breakpoint.
+     - The edge check of ``benches/chopped.py``, which refused those runs;
+       gain, offset, startup and duty runs at every corner with all edges
+       present (signoff run of issue 16).
+   * - F10
+     - The start-up ramp at a 1 us maximum step left the ramp at ss_cold and
+       sf_cold at about 0.9 V of VDD in a state with both outputs near
+       -0.85 V and the summing nodes near -1.1 V, which held to the end of
+       the run.
+     - high
+     - The start-up bench runs at a 200 ns maximum step, which follows the
+       true path (settled at 11.39 us at ss_cold). Clamp diodes at the
+       outputs and summing nodes were tried and dropped: they made the
+       ff_cold run several times slower, and with 100 Ohm in series they
+       held the outputs at 0 V.
+     - The rail guard, which refused both runs; row ``startup`` at every
+       locked corner.
+   * - F11
+     - The static full-scale bench cannot show the swapped demodulator by
+       the sign of its gain (R30): the gains read +99.9997 to +99.9999 at
+       tt on the transistor netlist with the fault.
+     - low
+     - None in the static bench. The chopped gain bench starts from a kick
+       and catches the fault.
+     - Fault ``swapped_demodulator`` on ``spec:closed_loop_gain``; the listed
+       miss in ``tests/test_fullscale_bench.py``.
+   * - F12
+     - With two chopping periods per level the gain bench read 39.799 dB at
+       fs_hot, under the 39.8 dB limit, because the closed loop settles with
+       a time constant of about 8 us there and 0.69 mV of the 10 mV kick was
+       left at the 0 V level.
+     - medium
+     - Four periods at the 0 V level and three at each other level, the
+       last one averaged: 39.991 dB at fs_hot.
+     - Row ``closed_loop_gain`` at every locked corner.
+   * - F13
+     - The kit's xhigh_po body has tc1 of -1.47e-3 - 5e-7 times the sheet
+       resistance, about -2.5e-3 per K, not -1.47e-3 as the plan's hazard
+       gives. ngspice applies neither, so the added R1 noise reads about 8 %
+       low at -40 C and 13 % high at 125 C (hand calculation).
+     - low
+     - None; the totals stay under 30 nV/rtHz against 40 nV/rtHz, and
+       ``doc/noise.md`` gives the correction.
+     - ``pirto:check:noise_prediction`` (pending), where the absolute R1
+       over temperature enters the noise equation.
+
+Review of the layout plan and runs of the opamp
+===============================================
+
+The layout plan added the cell hierarchy (``chopamp_input``,
+``chopamp_clock``, ``chopamp_ota``, ``chopamp_rfb``, ``chopamp``), a
+common-centroid rule and a budget for the chopped transients. It was read
+against the requirements with the signoff help and single-device probes of the
+kit models. Runs of the opamp on the schematic with decks outside the benches
+(power-up and latch transients, a chopped offset transient, .noise, single
+resistors and devices) gave the other findings. The numbers are those of the
+review, and the fixes are in the architecture document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R18
+     - In a signoff run an extraction replaces a cell only where a deck
+       instantiates that cell by name, and a cell without a layout brings
+       all of its children as schematics. With ``chopamp_input`` laid out
+       alone, the stb and offset benches would still simulate the whole
+       opamp from schematics, and the offset reported for the extraction
+       would be the schematic offset. For the same reason, a bench that
+       names ``chopamp`` runs ``chopamp_rfb`` from its schematic until
+       ``chopamp`` is laid out, although the network has a layout of its
+       own.
+     - high
+     - Until ``chopamp`` is laid out, every amplifier bench instantiates
+       ``chopamp_ota`` and ``chopamp_rfb`` by name and wires them as
+       ``chopamp`` does. Once ``chopamp`` has its layout, the benches
+       instantiate ``chopamp``. The benches are timed again on two cores
+       after each of these two steps.
+     - stb_app names both cells and runs on the extracted ``chopamp_rfb``
+       today (F7). The op, noise, fullscale, offset, gain and startup
+       benches still name ``chopamp``, so they do not carry the fix yet,
+       because the extracted network would add about 28 % to every chopped
+       transient of a budget that is already full. They stand under
+       ``pirto:case:bench_hierarchy`` (pending) until ``chopamp_ota`` is laid
+       out. The bench log that names the extracted netlists, and the
+       nominal offset on the extraction printed beside the schematic value,
+       wait on ``pirto:layout:chopamp_ota`` and ``pirto:layout:chopamp``
+       (pending).
+   * - R19
+     - The systematic offset of a layout and the mismatch spread need not
+       peak at the same corner. Take a layout that adds +5 uV at tt and
+       +30 uV at ff_hot, with a mismatch sigma of 13 uV. CI then sees
+       5 + 3 x 13 = 44 uV from the 30 samples at tt and 30 uV from the
+       nominal run at ff_hot, and passes both, while the 3 sigma offset at
+       ff_hot is 30 + 39 = 69 uV.
+     - medium
+     - Before release 0.2, the offset part of the crossing run (30 mismatch
+       samples at every locked corner) is repeated on the extraction, with
+       its results in ``doc/corners.md``. CI keeps the 30 samples at tt and
+       the nominal run at every corner.
+     - Rows ``offset_3sigma`` (30 samples at tt) and ``offset_nominal``
+       (every locked corner) hold the CI part. The
+       crossing run on the extraction waits on ``pirto:run:crossing`` and
+       ``pirto:layout:chopamp`` (pending).
+   * - R20
+     - The kit's pfet model gives a large impact-ionisation current (isub)
+       in its 1 um to 2 um length bin. At ff and -40 C, with W = 10 um,
+       VSG = 1.5 V and VSD = 3.0 V, the drain current exceeds the
+       source current by 28 % at L = 1.7 um, 68 % at 1.89 um and 15 % at
+       2.0 um, against 0.001 % at 4 um. Gain follows the conductance at the
+       drain terminal, and at L = 1.7 um and VSD = 1.9 V that conductance
+       is 2.6 times the channel gds while isub is still under 1 % of the
+       current. A sizing made from the channel gds of the tables then
+       overstates the gain of such a device.
+     - medium
+     - The tables store the drain-terminal current and gds beside the
+       channel values. The headroom module flags a device whose drain gds
+       exceeds its channel gds by more than 10 % at any corner or at the
+       output span. A pfet that sees more than 1.5 V is kept out of lengths
+       from 1.3 um to 2.0 um.
+     - Nothing yet. ``pirto/sweep.py`` stores the channel current and gds
+       that the BSIM4 instance reports (``id_a`` and ``gds_s``), no table
+       holds a drain-terminal quantity, and ``pirto/headroom.py`` has no
+       drain-gds flag. The table test against a direct ngspice operating
+       point and the headroom test stand under ``pirto:check:drain_gds``
+       (pending).
+   * - R21
+     - The plan did not say that the project's own layout rules run on the
+       layouts just built, so a rule could pass its test layouts while the
+       built cell went unchecked. The orientation clause of the
+       common-centroid rule compared each finger with its partner. In a row
+       with shared diffusions, neighbouring A and B fingers have their
+       sources on opposite sides, so a correct ABBA row over BAAB failed.
+     - medium
+     - Both rules run in ``make test`` on the layouts just built.
+       Orientation is checked by counting, in every row, the fingers of
+       each input device that have their source on the left, and the two
+       counts must be equal.
+     - The guard-ring rule ``layout/rules/guard_ring.py`` runs on
+       ``build/layout/chopamp_rfb.gds`` in the guard-ring step of ``make``
+       and ``make test``, and ``tests/test_guard_ring.py`` includes a ring
+       with a gap, a missing file and a truncated or garbled GDS. The
+       common-centroid rule is not written yet (``layout/rules/`` holds the
+       guard-ring rule only). It comes with the layout of
+       ``chopamp_input`` under ``pirto:layout:chopamp_ota`` (pending), with
+       cases of two swapped fingers and a missing dummy.
+   * - R22
+     - stb_app spent 4 to 12 minutes of one thread per run in its operating
+       point, the largest item of the budget. RC extraction adds nodes to
+       that solve, and shortening a transient does nothing for an operating
+       point.
+     - medium
+     - A faster operating point is a listed lever, with a start from the
+       schematic operating point and no singular node. Every bench logs its
+       own time.
+     - stb_app ties every node to ground through 1 TOhm (F7).
+       ``pirto nodeset`` writes the start points from the tt operating point
+       of the schematic in ``make build``, and the amplifier benches include
+       them, which cut the operating point of ``chopamp`` at tt from about
+       9 s to 0.3 s. stb_app also allows 1000 Newton iterations before gmin
+       stepping. Every bench logs its analysis time, and the per-bench
+       times on two cores are in ``doc/budget.md``.
+   * - R23
+     - The body of the kit's xhigh_po unit is a voltage-dependent
+       expression, and ngspice counts only the head resistors of the unit as
+       noise sources. A single xhigh_po unit shows no body term in .noise,
+       where a high_po unit shows one. The noise figure of ``chopamp``
+       therefore leaves out 2 x 4kT R1, about 10.8 nV/rtHz for R1 near
+       3.5 kOhm at tt, against a 40 nV/rtHz limit.
+     - high
+     - The noise bench adds 2 x 4kT R1 (1 + R1/R2), with R1 and R2 measured
+       in the same run (see R27). It prints the simulated part, the added
+       part and their sum in power, and the sum feeds the row. The high_po
+       units of the output sense and Rm keep their body noise in .noise.
+     - Row ``noise_40k`` with the noise bench, and
+       ``tests/test_noise_bench.py``, which compares the added part with
+       .noise of a network of linear resistors
+       (``tests/cases/noise_linear_rfb.sp``) and shows that .noise of the
+       xhigh_po network holds its head resistors only.
+       ``pirto:check:noise_prediction``, the comparison with
+       ``pirto/noise.py``, is pending.
+   * - R24
+     - The body resistance of the kit's xhigh_po model falls as the voltage
+       across a unit rises and turns negative at high voltage. A Newton
+       step that goes far enough can land in a state where units sit at
+       tens of volts and act as sources. The state was reached three times.
+       stb_app at tt found it in 2 of 30 mismatch samples (OUTP 4.07 V,
+       OUTM 0 V, the point of F8). A chopped offset transient at ss_hot
+       started sample 1 with the outputs 4 V apart and never left. A
+       power-up ramp at ff_cold put the outputs at 4.77 V on a 3.6 V supply,
+       with units of R2 at about 33 V. Started with its outputs at the rails
+       and the supplies up, the amplifier recovered in 24 us to 36 us at tt,
+       ss_hot and ff_cold, so no latched state of the circuit itself was
+       found.
+     - high
+     - Every bench starts from a nodeset with both outputs and both summing
+       nodes at VCM, and voids a run in which an output or a summing node
+       is more than 0.3 V outside the rails. The start-up row must still be
+       shown at ff_cold with a bench setting that avoids the state, or it
+       stays pending with the kit model named as the reason.
+     - The nodeset and the 0.3 V rail guard of the amplifier benches, with
+       ``tests/test_rail_guard.py`` (the static benches refuse a false
+       state) and ``tests/test_transient_guards.py`` (a copy of the offset
+       deck started in the false state by ``.ic`` is refused).
+       ``tests/test_op_guard.py`` holds the output common-mode guard of the
+       op bench. Rows ``startup`` and ``offset_nominal`` are met at every
+       locked corner. The start-up bench needs a 200 ns step: at 1 us,
+       ss_cold and sf_cold left the ramp at about 0.9 V of VDD in a false
+       state (outputs near -0.85 V, summing nodes near -1.1 V), which the
+       guard refused (``doc/chopped.md``). stb_app found its true point for
+       all 30 samples at tt and at every corner with one stage-1 cascode
+       unit's drain and source swapped (``doc/operating_point.md``), so
+       ``pirto:case:false_operating_point`` is closed.
+   * - R25
+     - The plan gave a chopped transient 15 s of one thread. 80 us of
+       ``chopamp`` at tt on the schematic took 63 s with a 20 ns step, and
+       47 s with a 200 ns step and trtol of 1, which gave the same offsets
+       within 0.1 uV. A 100 ns step at the default trtol let the divider
+       glitch, and a sample that reads 9 uV then read 146 uV.
+     - high
+     - The budget is given in minutes of one thread at the measured cost.
+       Every chopped bench counts the phase edges and refuses a run with an
+       edge missing or unevenly spaced. A profiling run put three quarters
+       of the cost in the kit's xhigh_po expression resistors (16.5 s with
+       linear resistors in their place), so the levers are the step control
+       and the run length, not the clock path.
+     - ``benches/chopped.py`` checks every phase line of each chopped
+       transient against the CLK edges and the chopping period before it
+       prints a figure. ``tests/test_chopped.py`` covers the check on
+       synthetic records, and ``tests/test_transient_guards.py`` runs a copy
+       of the offset deck with a step setting that skips a divider edge,
+       which must be refused. The runs of issue 16 also found that a PULSE
+       source drops the breakpoint at the end of its eighth rising edge
+       (88.5 us), where the divider skipped an edge in gain runs at tt and
+       ss_hot; every chopped deck now writes CLK edge by edge
+       (``doc/chopped.md``). The per-bench times are in ``doc/budget.md``.
+   * - R26
+     - Thirty chopped gain transients of four levels at ss_cold take about
+       140 s each, about 70 minutes of one thread, which does not fit the CI
+       budget.
+     - medium
+     - A static full-scale bench runs at ss_cold with 30 samples. Each
+       static phase holds the output at one end of the ripple envelope, so
+       the two phases bound it, and the incremental gain must stay within
+       0.2 dB of 40 dB. The chopped gain run with 30 samples moves to the
+       crossing run.
+     - Project row ``fullscale_gain`` with the fullscale bench, 30 samples
+       at ss_cold, and ``tests/test_fullscale_bench.py``. The row is not
+       measured yet: one sample in 30 lands in the false state or voids its
+       run with an overflow of the xhigh_po expression
+       (``chopamp:spec:fullscale_gain/schematic``, pending). The chopped gain bench with 30 samples at ss_cold waits on
+       ``pirto:run:crossing`` (pending).
+
+Review of the bench and budget change
+=====================================
+
+The change that answered R23 to R26 was read again, with a static full-scale
+probe at ss_cold on the schematic and on the extracted network (nominal and
+two mismatch samples), and with .noise of the network built from linear
+resistors. The static bound of R26 held. The chopped output reached about
+0.78 of the static levels with no overshoot, and one sample reached 0.367 V
+and 2.647 V with its common mode within 7.7 mV of VCM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R27
+     - A unit of R2 reaches the input with the weight (R1/R2)^2 in power.
+       In .noise of the linear-resistor network (gain 99.95), the 200 units
+       of R2 add 1.08 nV/rtHz against 10.77 nV/rtHz from both R1. Adding
+       4kT R for each of the 202 units without the weight gives
+       108.3 nV/rtHz, so a design of 23.4 nV/rtHz would read about
+       110 nV/rtHz and fail the 40 nV/rtHz row.
+     - high
+     - The bench adds 2 x 4kT R1 (1 + R1/R2), and the term is checked once
+       against the linear-resistor deck.
+     - ``tests/test_noise_bench.py`` compares the added part with .noise of
+       ``tests/cases/noise_linear_rfb.sp``, tightly enough to catch the
+       R2 term dropped, a factor of 2 and the unweighted sum of the units.
+   * - R28
+     - The trnoise pair had dropped out of the restated budget. A 100 Hz
+       bin needs a 10 ms record, about 100 to 135 minutes of one thread at
+       the measured cost, all in one process.
+     - high
+     - In CI the trnoise pair reads a 1 ms record from 1 kHz, about
+       12 minutes of one thread, on its own budget line. The records from
+       100 Hz and from 10 Hz move to the crossing run.
+     - ``pirto:bench:trnoise`` (pending), whose time goes in
+       ``doc/budget.md`` once the bench exists. The longer records wait on
+       ``pirto:run:crossing`` (pending).
+   * - R29
+     - Recounted at the measured costs, with the full-scale bench at about
+       60 s a sample for six separate operating points, the transients
+       alone came to 99 to 113 minutes of one thread. CI then took 62 to
+       69 minutes on two cores before any extraction, over the 60 minute
+       budget.
+     - high
+     - The budget is a table with one line per bench. The full-scale levels
+       are taken in one DC sweep per phase, offset runs are 60 us long, and
+       a run ends early once its figure is decided. The CI run must come in
+       under 50 minutes on two cores and log the time of every bench.
+     - The fullscale bench takes its levels in one DC sweep per phase, the
+       gain bench ends at 188.7 us once a latched loop has shown it, and
+       the per-bench times on two cores are in ``doc/budget.md``. The whole
+       sign-off took 45.8 minutes on two cores, so the 50-minute bar of the
+       plan is not met by the whole CI run, and the 45 minutes asked of
+       issue 16 neither (``doc/budget.md``).
+   * - R30
+     - With the swapped-demodulator fault, each static phase has positive
+       feedback and sits at its unstable equilibrium. The incremental gain
+       there is about -100, and its magnitude reads 40.00 dB, which passes
+       a row in dB.
+     - low
+     - The fullscale bench prints the signed gain and refuses a negative
+       one.
+     - Fault ``swapped_demodulator``, which the chopped gain bench catches
+       (-200 dB at every locked corner, the outputs latched at the rails). The static refusal does not catch it: with the
+       demodulator swapped the DC solution sits at the unstable equilibrium
+       with an incremental gain of about +100, not -100 (+99.9997 to
+       +99.9999 on the transistor netlist at tt, 100.002 on the stand-in),
+       because the input error there is still near zero.
+       ``tests/test_fullscale_bench.py`` keeps the stand-in case with stage 1
+       inverted as a listed miss, and still refuses a true negative gain
+       (R2 returned to the same-side output).
 
 Adding an entry
 ===============

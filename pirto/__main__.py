@@ -68,7 +68,31 @@ def main(argv=None):
     sizer.add_argument("-o", "--out", default=str(predict.SIZING))
     sizer.add_argument("--workers", type=int, default=1, help="processes that score candidates")
 
+    starts = commands.add_parser("nodeset", help="write the bench start points from the tt operating point")
+    starts.add_argument("--netlists", default="build/netlist", help="folder of the rendered netlists")
+    starts.add_argument("-o", "--out", default="build/nodeset")
+    starts.add_argument("--runs", default="build/nodeset/run", help="folder of the ngspice run")
+
+    window = commands.add_parser("cm1-window",
+                                 help="check the stage-1 output common mode of the offset samples")
+    window.add_argument("sizing", nargs="?", help="sizing (default designs/chopamp/sizing.toml)")
+    window.add_argument("--runs", help="offset runs of a whole sign-off "
+                                       "(default build/signoff/chopamp/spec/offset)")
+    window.add_argument("--corner", default="tt", help="corner of the mismatch samples")
+    window.add_argument("--samples", type=int, default=30, help="least number of samples")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "cm1-window":
+        from pirto import cm1_window
+        return cm1_window.main(arguments)
+    if arguments.command == "nodeset":
+        from pirto import nodeset
+        try:
+            nodeset.run(arguments.netlists, arguments.out, arguments.runs)
+        except (nodeset.NodesetError, KitError) as error:
+            print(f"pirto nodeset: {error}", file=sys.stderr)
+            return 1
+        return 0
     if arguments.command == "size":
         from pirto import size
         return size.main(arguments)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.M)
 ERROR = re.compile(r"^\s*error\b.*$", re.M | re.I)
+START_POINTS = re.compile(r"^\.include \$ROOT/build/nodeset/\S+\n", re.M)
 
 
 class BenchError(AssertionError):
@@ -30,6 +31,9 @@ class Run:
 def assemble(bench_text, cells, process="tt", temp_c=27.0, vdd_v=3.3, params=None):
     # signoff's order: title, models, temperature, parameters, cells, bench body
     title, body = bench_text.split("\n", 1)
+    # The start points name nets of the transistor netlists, and the unit
+    # tests run the benches on stand-ins before the build writes them.
+    body = START_POINTS.sub("", body)
     lines = [title, f".lib {LIBRARY} {process}", f".temp {temp_c:g}", f".param vdd={vdd_v:g}"]
     lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
     return "\n".join(lines + list(cells) + [body])
@@ -37,6 +41,24 @@ def assemble(bench_text, cells, process="tt", temp_c=27.0, vdd_v=3.3, params=Non
 
 def bench_text(name):
     return (BENCHES / f"{name}.sp").read_text()
+
+
+def standin_bench(name, text=None):
+    """A bench without its start points, which name nets of the transistor netlists"""
+    text = bench_text(name) if text is None else text
+    found = START_POINTS.findall(text)
+    assert len(found) == 1, f"benches/{name}.sp: {len(found)} start-point includes, expected one"
+    return START_POINTS.sub("", text)
+
+
+def planted_bench(name, substitutions, note, by):
+    """A copy of a bench on the stand-in with a deliberate test bug, marked below its title"""
+    title, body = standin_bench(name).split("\n", 1)
+    for old, new in substitutions:
+        assert body.count(old) == 1, f"no single '{old}' in benches/{name}.sp"
+        body = body.replace(old, new)
+    return (f"{title} (deliberate test bug: {note})\n"
+            f"* Deliberate test bug, applied by {by} to a copy of benches/{name}.sp.\n{body}")
 
 
 def parse_figures(log):

@@ -5,7 +5,8 @@ import pytest
 from pirto.netlist import render_rfb
 from pirto.sizing import load_sizing
 from tests import test_benches as standin
-from tests.bench_decks import assemble, bench_text, run_deck
+from tests.bench_decks import assemble, run_deck
+from tests.test_rail_guard import standin_bench
 
 SHIFT = "v(smid,VCM)"
 
@@ -21,7 +22,7 @@ def shifted_ota(shift_v):
 def test_output_common_mode_guard(tmp_path, shift_v, prints):
     network = render_rfb(load_sizing(standin.SIZING))
     cells = (shifted_ota(shift_v), network, standin.TOP.read_text())
-    deck = assemble(bench_text("op"), cells, standin.PROCESS, standin.TEMP_C, standin.VDD_V)
+    deck = assemble(standin_bench("op"), cells, standin.PROCESS, standin.TEMP_C, standin.VDD_V)
     run = run_deck(deck, tmp_path, "op.sp")
     print(f"CMFB reference shifted {shift_v * 1000:g} mV: out_cm_mv = {run.figures.get('out_cm_mv')}, "
           f"idd_ua = {run.figures.get('idd_ua')}")

@@ -8,10 +8,12 @@ the Magic layouts, so a changed value reaches both views and LVS stays clean.
 
 Today the feedback network `chopamp_rfb` is built and signed off on its own.
 The opamp `chopamp_ota` and the top cell `chopamp` exist as schematics,
-sized by `pirto size`, and their static benches (op, stb and stb_app) meet
-their rows on the schematic at every locked corner. The device tables of the two 5 V devices are
-committed under `tables/`. Everything else of the amplifier, including the
-layouts of `chopamp_ota` and `chopamp`, is listed in `signoff/pending`.
+sized by `pirto size`. Their static benches (op, stb, stb_app, noise and
+fullscale) and their chopped benches (offset, gain, startup and duty) meet
+their rows on the schematic at every locked corner, as `doc/chopped.md`
+describes. The device tables of the two 5 V devices are committed under
+`tables/`. Everything else of the amplifier, including the layouts of
+`chopamp_ota` and `chopamp`, is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -97,14 +99,25 @@ While you design, you can run a single bench or some checks:
 ```
 signoff sim signoff/chopamp.toml rfb --corner tt
 signoff sim signoff/chopamp.toml stb --corner ss_hot --schematic
+signoff sim signoff/chopamp.toml offset --corner tt --samples 30
 signoff run signoff/chopamp.toml --only drc,lvs
 ```
 
-Only a whole `signoff run` signs off. A whole run took 8 minutes on two
-cores in the CI run of issue 9, most of it in the stb_app bench, whose
-operating point with the extracted network is slow to find
-(`doc/chopamp_ota.md`). `make test` took 13 minutes in all. `signoff extract signoff/chopamp.toml
-chopamp_rfb` writes the extracted netlist to `build/extracted/` in seconds.
+The amplifier benches start from the operating points that `pirto nodeset`
+writes to `build/nodeset` in `make build` (the tt point for every bench, the
+ss_cold point for fullscale). A bench refuses a run with an output or a
+summing node more than 0.3 V outside the rails, which is the false state of
+the kit's xhigh_po model (`doc/operating_point.md`). The chopped benches also
+refuse a run in which the divider missed or added an edge (`doc/chopped.md`).
+The noise bench adds the thermal noise of the xhigh_po units, which ngspice
+leaves out (`doc/noise.md`).
+
+Only a whole `signoff run` signs off. `make test` runs it and then two
+checks of its results: `make cm1-window`, which holds the stage-1 output
+common mode of the 30 offset samples inside the window of the headroom
+module, and `make prediction`. The time of every bench is in
+`doc/budget.md`. `signoff extract signoff/chopamp.toml chopamp_rfb` writes
+the extracted netlist to `build/extracted/` in seconds.
 
 ## Repository
 

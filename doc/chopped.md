@@ -1,0 +1,120 @@
+# Chopped operation of chopamp
+
+The chopped benches run `chopamp` with CLK at 80 kHz, so the choppers run at
+40 kHz from the divider, and they measure the rows that need the clock. Each
+deck writes a record with `wrdata`, and `benches/chopped.py` reads it after the
+run (signoff's `post`), checks it and prints the figures as `name = value`. A
+run that the script refuses prints `BENCH refused: reason` and no figure, so
+its row fails.
+
+| Bench | Circuit | Run | Figures |
+|---|---|---|---|
+| offset | chopamp, inputs at VCM, HOLD released at 0.51 us | 64 us, the last whole ph1 period (38.5 us to 63.5 us) averaged | `vos_uv` (output over 100), `cm1_v`, `ripple_mv`, `out_cm_mv` |
+| gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 188.7 us once a latched loop has shown it | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
+| startup | chopamp, VDD, IBIAS and VCM ramped from 0 in 10 us, CLK high level following VDD, HOLD low | 90 us at a 200 ns step | `settle_us`, `settle_cm_us`, `settle_dm_us`, `final_vod_mv`, `cm_spike_mv` |
+| duty | chopamp_ota in unity feedback, CLK high for 40 % and then 60 % of its period | two 64 us runs | `duty_error` (the larger), `duty_40`, `duty_60`, the ph1 and ph2 high times |
+
+All four print `phase_edges` and `edge_error_pct`, and each deck logs its
+analysis time and step count (`rusage`).
+
+## Figures
+
+`vos_uv` is the mean differential output over one whole chopping period,
+from a rise of ph1 to the next, divided by 100. `gain_lin` is the signed gain
+from the 0 V level to the +1 mV level. `gain_db` is the gain from the 0 V level
+to whichever of the +1 mV, -11.6 mV and +22.2 mV levels lies farthest from
+40 dB. A zero or negative gain reads -200 dB, so a loop that has turned
+positive fails its row with a number rather than a crash.
+
+`settle_us` is the later of two times measured from the start of the ramp:
+the last time that the output common mode, averaged over the preceding 1 us,
+is more than 20 mV from VCM, and the end of the last chopping period whose
+mean differential output is more than 10 mV from the mean of the final period.
+The average is needed because each chopping edge kicks the common mode for
+about 4 ns (26 mV at tt, 40 mV at ss_hot) in the settled state as well; the
+largest kick after settling is printed as `cm_spike_mv`. A final differential
+output of more than 100 mV is refused, because with the inputs at VCM only a
+latched amplifier gives it, and a latched output would otherwise be its own
+final value. The record must hold two whole periods after `settle_us`.
+
+`duty_error` is |2D - 1|, where D is the high time of ph1 over the high times
+of ph1 and ph2 in the last whole period. The divider toggles on the CLK rising
+edge, so D should not follow the CLK duty.
+
+## Guards
+
+Every record is checked before any figure is read:
+
+- Outputs and summing nodes stay within 0.3 V of the rails, against the
+  instantaneous VDD. A node beyond that is the false state of the xhigh_po
+  units (design review R24).
+- Each of ph1, ph1b, ph2 and ph2b toggles once within 250 ns (1 % of the
+  chopping period) after each CLK rise, and edges two apart are 25 us apart
+  within 1 %. A rise too close to the end of the record may account for one
+  edge of each line and no more.
+- The output common mode in an averaging window is within 100 mV of VCM.
+- The record exists, parses, is finite and its time increases.
+
+The tests are in `tests/test_chopped.py` (synthetic records, every limit from
+both sides) and `tests/test_transient_guards.py` (two copies of the offset
+deck with the kit: one with a step setting that skips a divider edge, one
+started in the false state). The static benches refuse a false state in
+their own control blocks (`tests/test_rail_guard.py`).
+
+## Start points and step control
+
+Every bench starts from a nodeset of the inner nets at the tt operating point
+(`build/nodeset/chopamp.ns`, written by `pirto nodeset`) and of the outputs
+and summing nodes at VCM. The operating point of chopamp then takes 0.3 s
+at tt instead of about 9 s of gmin stepping.
+
+The transients run with trtol of 1 and chgtol of 0.1 pC at a maximum step of
+1 us. Against a run at a 20 ns maximum step with the default tolerances, the
+offset of tt sample 1 read 9.196 uV against 9.179 uV, and the run took 25 s
+against 54 s of one thread.
+
+CLK is written out edge by edge as a PWL source. A PULSE source of this
+period drops the breakpoint at the end of its eighth rising edge (88.5 us),
+so the first step after that edge is 2 ns instead of 0.5 ns. At that edge the
+divider skipped a toggle in gain runs at tt and ss_hot, even at chgtol of
+1 fC, and a longer run had earlier landed in the false state at a later edge.
+The edge check refused each of these runs.
+
+The start-up bench runs at a 200 ns maximum step. With 1 us, ss_cold and
+sf_cold left the ramp at about 0.9 V of VDD in a state with both outputs near
+-0.85 V and the summing nodes near -1.1 V, which the rail guard refused.
+Clamp diodes at the outputs and summing nodes avoided that state but made
+the ff_cold run several times slower, and with a 100 Ohm series resistance
+they held the outputs at 0 V.
+
+The gain levels last three periods because the closed loop settles with a
+time constant of about 8 us at fs_hot. With two periods per level, 0.7 mV of
+the kick was left at the 0 V level there and the gain read 39.799 dB.
+
+## Full scale at ss_cold
+
+The static `fullscale` bench bounds the ripple envelope of the chopped output
+at ss_cold (design review R26). It is not a transient, but its 30 samples are
+the second largest item of the budget. Each sample costs 30 s to 90 s of one
+thread, because at ss_cold with mismatch every level of the DC sweep falls
+back to gmin stepping: a start from the ss_cold operating point, a start with
+the level's output voltages, a sweep in quarter steps, separate operating
+points per level, 400 Newton iterations, more or fewer gmin steps and a
+1 TOhm shunt on every node were tried on sample 1 and none converged
+directly. The same operating point at level 0 converges in 0.2 s.
+
+The convergence aids themselves fail in a few samples, each in its own way:
+
+| Setting | Samples lost | Thread minutes for 30 |
+|---|---|---|
+| gmin stepping after Newton | 3 (9, 10, 23), ngspice error: overflow in the xhigh_po body expression | 30 |
+| source stepping (`gminsteps=0`) | 4 (6, 21, 23, 29), the same overflow | 32 |
+| clamp diodes at the outputs and summing nodes | 3 of the first 11, the same overflow | not finished |
+| clamps and `noopiter itl2=20` | 1 of the first 15, the same overflow | not finished |
+| `noopiter itl2=20`, kept | 1 (14), phase 2 in the false state, refused | 18 |
+
+signoff voids a run with any ngspice error, and the bench refuses the false
+state, so the row `fullscale_gain` is not measured and stands in
+`signoff/pending`. The 29 samples that the kept setting measured read
+39.920 dB to 40.058 dB against 39.8 dB to 40.2 dB, and the values of the
+voided runs, which ngspice still printed, lie in the same range.

@@ -1,0 +1,123 @@
+# Operating point of the static benches
+
+The static benches (op, offset_static, gm, stb and stb_app) solve a DC
+operating point in each static phase before they measure. The body of an
+xhigh_po unit in the kit model loses resistance as the voltage across it
+rises and turns negative at high voltage, so a Newton step that overshoots can
+end in a false solution with units at tens of volts acting as sources and the
+outputs beyond the supply. Every static bench therefore starts from the tt
+solution of `chopamp`, which `make build` writes to `build/nodeset`, with its
+outputs and summing nodes set to VCM by `.nodeset`. A run with any output or
+summing node more than 0.3 V outside the rails is refused.
+
+## Start points and guard
+
+| Bench | Start points | Guarded nodes |
+|---|---|---|
+| op | `build/nodeset/chopamp.ns` | VOUTP, VOUTM, xdut.SUMP, xdut.SUMM |
+| offset_static | `build/nodeset/chopamp.ns` | VOUTP, VOUTM, xdut.SUMP, xdut.SUMM |
+| gm | `build/nodeset/chopamp_ota.ns` | OUTP, OUTM, which are also the opamp inputs |
+| stb | `build/nodeset/chopamp_ota.ns` | OUTP, OUTM and the opamp inputs INP, INM in the feedback |
+| stb_app | `build/nodeset/chopamp_ota.ns` | OUTP, OUTM and the summing nodes INP, INM |
+
+Each bench prints the guarded levels of both phases (`outp_phase2_v`, for
+example). A refused run prints a line such as
+
+    run refused: phase 2 has an output or summing node 787.944 mV outside the rails, more than 300 mV
+
+and leaves the figures of the bench unprinted, so each row on it fails. Only
+the guarded levels, the phase-line levels and, in op, offset_static and gm,
+`out_cm_mv` are still printed, and no row reads them. You must run
+`make build` before a bench, because signoff stops with an error when the
+start-point file is missing.
+
+stb_app also sets `.option itl1=1000`. From the tt start point Newton can
+need more than 500 iterations at ff_cold, and the gmin stepping or transient
+operating point that follows a failed direct solution takes several times as
+long (see below).
+
+## Figures at tt
+
+Each bench was run on two cores with
+`signoff sim signoff/chopamp.toml BENCH --corner tt`, gm and offset_static
+with `--schematic`. The outputs read 1.6522 V in both phases and the
+summing nodes 1.65 V (1.6522 V in stb, where the probes tie them to the
+outputs), so no run was refused.
+
+| Bench | Figures as printed | Wall time |
+|---|---|---|
+| op | idd_ua = 233.84, out_cm_mv = 2.2048, phase_rail_mv = 1.3049e-05 | 3.1 s |
+| offset_static | vos_ph1_uv = 6.2982e-06, vos_ph2_uv = 1.7827e-06, out_cm_mv = 2.2048 | 3.4 s |
+| gm | gm_pair_unit_phase1_us = 48.947, id_pair_unit_phase1_ua = 2.4842, gm_pair2_unit_phase1_us = 96.095, gm_out_p_unit_phase1_us = 103.54, gm_out_n_unit_phase1_us = 106.12, equal in phase 2 | 1.9 s |
+| stb | a0_db = 129.3, ugf_hz = 3.0345e+06, pm_deg = 74.406, pm_cm_deg = 70.303, pm_cm1_deg = 82.354, phase_rail_mv = 0.017097 | 16.0 s |
+| stb_app | pm_deg = 88.95, ugf_hz = 28904, phase_rail_mv = 2.7515e-05 | 15.2 s (51.0 s without `itl1`) |
+
+## stb_app at every corner
+
+stb_app was run at each locked corner on the netlist that `make build` writes
+and on a copy in which drain and source of `XM2A_1` are exchanged. `XM2A_1`
+is the first of the eight units of the stage-1 n cascode on side a (drain
+o1m, source s2a, gate vcasn). The device is symmetric and both diffusions
+have the same area and perimeter, so the edit leaves the circuit as it was
+and changes only the path that Newton takes from the start point. Every run
+found the true point, and the two netlists agree in every figure to the
+printed digits (OUTM in phase 2 at ff_cold differs by 0.1 mV).
+
+| Corner | pm_deg | OUTP and OUTM, both phases | Method | Time, built / swapped | Time without `itl1`, built / swapped |
+|---|---|---|---|---|---|
+| tt | 88.95 | 1.6522 V | direct | 12.5 s / 12.5 s | 46.4 s / 10.7 s |
+| ss_cold | 88.588 | 1.5041 V | gmin stepping | 231.3 s / 108.2 s | 209.4 s / 217.2 s |
+| ss_hot | 89.258 | 1.5016 V | direct | 11.9 s / 11.4 s | 11.0 s / 10.5 s |
+| ff_cold | 88.839 | 1.8024 V to 1.8025 V | direct | 13.6 s / 23.8 s | 50.1 s / 229.9 s |
+| ff_hot | 89.073 | 1.7998 V | direct | 10.9 s / 10.8 s | 11.4 s / 10.6 s |
+| sf_cold | 88.862 | 1.5046 V | gmin stepping | 84.6 s / 77.6 s | 64.6 s / 45.9 s |
+| fs_hot | 89.094 | 1.5008 V | direct | 12.8 s / 11.2 s | 11.7 s / 10.5 s |
+
+Each time is that of one signoff run with `-j 1`, two runs at a time on
+two cores. Each phase solves three operating points, because each of the two
+AC analyses solves its own. Without `itl1` the built netlist needed gmin
+stepping in phase 1 at tt and in phase 2 at ff_cold, and the transient
+operating point at ss_cold. The swapped netlist reached the true point at
+ff_cold only through the transient operating point, in all six solutions.
+With `itl1` every direct solution at tt, ff_cold, the hot corners and in
+every mismatch sample converged. At ss_cold and sf_cold (3.0 V, -40 C) the
+direct solution still fails, on the built netlist even with 5000
+iterations, and gmin stepping finds the true point.
+
+## stb_app under mismatch at tt
+
+| Run | Samples on the true point | pm_deg | OUTP and OUTM, both phases | Wall time, 31 runs |
+|---|---|---|---|---|
+| built netlist, without `itl1` | 30 of 30 | 88.933 to 88.967 | 1.548 V to 1.7528 V | 289.5 s |
+| built netlist | 30 of 30 | 88.933 to 88.967 | 1.548 V to 1.7528 V | 115 s |
+| swapped netlist | 30 of 30 | 88.933 to 88.967 | 1.548 V to 1.7528 V | 118 s |
+| without the start points, without `itl1` | 28 of 30 | 88.933 to 88.967 in the 28 | samples 2 and 9 refused | 862 s |
+
+The command was
+`signoff sim signoff/chopamp.toml stb_app --corner tt --samples 30`. The last
+row is a deliberate test copy of the bench without the include of
+`chopamp_ota.ns`. Its samples 2 and 9 reach the false point in phase 2, and
+the guard refuses both.
+
+| Sample | OUTP, phase 2 | OUTM, phase 2 | Refusal |
+|---|---|---|---|
+| 2 | 4.06672 V | 0.000249204 V | 787.944 mV outside the rails |
+| 9 | 0.000252224 V | 4.05562 V | 783.488 mV outside the rails |
+
+With the start points, samples 2 and 9 read 88.952 deg and 88.9376 deg.
+Without `itl1`, sample 9 still needed the transient operating point in
+phase 1.
+
+## Tests
+
+`tests/test_rail_guard.py` runs op, stb and stb_app on the behavioural
+stand-in with a linear feedback network and no kit models. A planted input
+offset puts the worse output 290 mV or 310 mV outside the rails, in phase 1
+with OUTP the worse output or in phase 2 with OUTM the worse. The other phase
+sits at 250 mV. A planted input common mode puts the summing nodes of op and
+stb_app 290 mV or 310 mV above VDD. The test checks every level against its
+aim within 1 mV, and that the figures are printed at 290 mV and refused at
+310 mV in exactly the phase that is past. A level that reads NaN must be
+refused in both phases, and a misnamed summing node must void the run. The
+file runs in about 1 s on two cores, and `tests/test_op_guard.py`, which
+uses the kit network, in 7 s to 12 s.
