@@ -247,9 +247,9 @@ def gain(record, release_s, stop_s):
         outputs[name] = window_figures(record, *inner[-1])["vod_v"]
 
     ended = record.time_s[-1] < stop_s * (1 - 1e-6)
-    if "small" not in outputs:
-        raise Refused(f"no whole chopping period at the 0 and +1 mV levels ({sorted(outputs)})")
     latched = ended and abs(record["vod"][-1] - GAIN * record["vid"][-1]) > LATCH_V
+    if "zero" not in outputs or ("small" not in outputs and not latched):
+        raise Refused(f"no whole chopping period at the 0 and +1 mV levels ({sorted(outputs)})")
     if len(outputs) < len(LEVELS_V) and not latched:
         raise Refused(f"the record ends at {record.time_s[-1] * 1e6:.3f} us with levels {sorted(outputs)}, "
                       "and its output is not latched")
@@ -258,8 +258,11 @@ def gain(record, release_s, stop_s):
     gains = {name: (outputs[name] - outputs["zero"]) / level_v
              for name, level_v in LEVELS_V[1:] if name in outputs}
     figures.update({f"gain_{name}": value for name, value in gains.items()})
-    figures["gain_lin"] = gains["small"]
-    figures["gain_db"] = max((gain_db(value) for value in gains.values()), key=lambda db: abs(db - 40.0))
+    if "small" in gains:
+        figures["gain_lin"] = gains["small"]
+    # A loop that latched and ended at the 0 V level has no gain to show.
+    figures["gain_db"] = max((gain_db(value) for value in gains.values()), key=lambda db: abs(db - 40.0),
+                             default=FLOOR_DB)
     figures.update(latched=int(latched), phase_edges=edges, edge_error_pct=100 * error)
     return figures
 

@@ -78,8 +78,8 @@ BLATCH LATCH 0 V = abs(v(VOUTP, VOUTM) - 100 * v(VID))
 set wr_singlescale
 set wr_vecnames
 
-* End once a latched loop has shown it at the 0 and +1 mV levels.
-stop when time > 188.6u when time < 188.71u when v(latch) > 1
+* End once a latched loop has shown it over the last period at 0 V.
+stop when time > 113.6u when time < 113.71u when v(latch) > 1
 tran 10n 338.7u 0 1u
 
 * record for benches/chopped.py

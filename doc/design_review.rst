@@ -958,11 +958,10 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        a run ends early once its figure is decided. The CI run must come in
        under 50 minutes on two cores and log the time of every bench.
      - The fullscale bench takes its levels in one DC sweep per phase, the
-       gain bench ends at 188.7 us once a latched loop has shown it, and
-       the per-bench times on two cores are in ``doc/budget.md``. The whole
-       sign-off took 45.8 minutes on two cores, so the 50-minute bar of the
-       plan is not met by the whole CI run, and the 45 minutes asked of
-       issue 16 neither (``doc/budget.md``).
+       gain bench ends at 113.7 us once a latched loop has shown it, and
+       the per-bench times on two cores are in ``doc/budget.md``. The CI run
+       of the commit that added the chopped benches took 45 min 52 s on two
+       cores, the sign-off 39 min 9 s of it (``doc/budget.md``).
    * - R30
      - With the swapped-demodulator fault, each static phase has positive
        feedback and sits at its unstable equilibrium. The incremental gain

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pirto.kit import SPICE_INIT, model_library
@@ -115,10 +116,13 @@ def write(nodes, folder, source, start="tt", vdd_v=3.3):
 def run(netlist_folder, folder, runs):
     if not shutil.which("ngspice"):
         raise NodesetError("ngspice is not on PATH")
-    for start, process, vdd_v, temp_c in STARTS:
-        nodes = operating_point(netlist_folder, Path(runs) / start, start, process, vdd_v, temp_c)
-        for path in write(nodes, folder, Path(netlist_folder).as_posix(), start, vdd_v):
-            print(f"nodeset: wrote {path}", flush=True)
+    # both operating points at once, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=len(STARTS)) as pool:
+        solved = [pool.submit(operating_point, netlist_folder, Path(runs) / start, start, process, vdd_v, temp_c)
+                  for start, process, vdd_v, temp_c in STARTS]
+        for (start, _, vdd_v, _), job in zip(STARTS, solved):
+            for path in write(job.result(), folder, Path(netlist_folder).as_posix(), start, vdd_v):
+                print(f"nodeset: wrote {path}", flush=True)
 
 
 def operating_point(netlist_folder, runs, start, process, vdd_v, temp_c):

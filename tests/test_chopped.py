@@ -67,7 +67,7 @@ LEVELS_V = (0.0, 1e-3, -11.6e-3, 22.2e-3)
 KICK_V = 1.0
 ZERO_OUTPUT_V = 3e-3
 # first stop of benches/gain.sp when latched, from the deck's stop window on a small circuit
-GAIN_DECK_STOP_S = 188.61e-6
+GAIN_DECK_STOP_S = 113.61e-6
 LATCHED_STOP_S = 188.7e-6
 
 # start-up parts after the ramp
@@ -646,13 +646,20 @@ def test_gain_latched_record_that_ends_early(tmp_path):
     assert "vout_low_mv" not in figures and "vout_high_mv" not in figures
 
 
-def test_gain_latched_record_as_the_deck_stops_it(tmp_path):
-    outputs = (ZERO_OUTPUT_V, -1.2)
-    record = gain_synthetic(outputs, stop_s=GAIN_DECK_STOP_S).record(tmp_path)
+def test_gain_latched_record_without_gain(tmp_path):
+    # where benches/gain.sp stops a latched run: the 0 V level only, at a rail
+    record = gain_synthetic((-2.9, -2.9), stop_s=GAIN_DECK_STOP_S).record(tmp_path)
     figures = chopped.gain(record, RELEASE_S, GAIN_STOP_S)
     show(figures)
     assert figures["latched"] == 1
     assert figures["gain_db"] == -200.0
+    assert "gain_lin" not in figures and "vout_small_mv" not in figures
+    assert figures["vout_zero_mv"] == pytest.approx(-2900.0, abs=1e-6)
+
+
+def test_gain_record_that_ends_at_zero_unlatched(tmp_path):
+    record = gain_synthetic((ZERO_OUTPUT_V, ZERO_OUTPUT_V), stop_s=GAIN_DECK_STOP_S).record(tmp_path)
+    assert "no whole chopping period" in refused(chopped.gain, record, RELEASE_S, GAIN_STOP_S)
 
 
 def test_gain_record_that_ends_early_unlatched(tmp_path):

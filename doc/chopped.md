@@ -10,7 +10,7 @@ its row fails.
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
 | offset | chopamp, inputs at VCM, HOLD released at 0.51 us | 64 us, the last whole ph1 period (38.5 us to 63.5 us) averaged | `vos_uv` (output over 100), `cm1_v`, `ripple_mv`, `out_cm_mv` |
-| gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 188.7 us once a latched loop has shown it | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
+| gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 113.7 us once a latched loop has shown it at 0 V | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
 | startup | chopamp, VDD, IBIAS and VCM ramped from 0 in 10 us, CLK high level following VDD, HOLD low | 90 us at a 200 ns step | `settle_us`, `settle_cm_us`, `settle_dm_us`, `final_vod_mv`, `cm_spike_mv` |
 | duty | chopamp_ota in unity feedback, CLK high for 40 % and then 60 % of its period | two 64 us runs | `duty_error` (the larger), `duty_40`, `duty_60`, the ph1 and ph2 high times |
 
@@ -24,7 +24,9 @@ from a rise of ph1 to the next, divided by 100. `gain_lin` is the signed gain
 from the 0 V level to the +1 mV level. `gain_db` is the gain from the 0 V level
 to whichever of the +1 mV, -11.6 mV and +22.2 mV levels lies farthest from
 40 dB. A zero or negative gain reads -200 dB, so a loop that has turned
-positive fails its row with a number rather than a crash.
+positive fails its row with a number rather than a crash. A run that ends
+early must be latched at its end, more than 1 V from 100 times the input;
+one that ended after the 0 V level prints `gain_db = -200` and no `gain_lin`.
 
 `settle_us` is the later of two times measured from the start of the ramp:
 the last time that the output common mode, averaged over the preceding 1 us,
@@ -69,9 +71,19 @@ and summing nodes at VCM. The operating point of chopamp then takes 0.3 s
 at tt instead of about 9 s of gmin stepping.
 
 The transients run with trtol of 1 and chgtol of 0.1 pC at a maximum step of
-1 us. Against a run at a 20 ns maximum step with the default tolerances, the
-offset of tt sample 1 read 9.196 uV against 9.179 uV, and the run took 25 s
-against 54 s of one thread.
+1 us (start-up at 200 ns). Each was compared at tt with a run of the same deck
+at a 20 ns maximum step with the default tolerances:
+
+| Bench | Figure | Bench setting | 20 ns reference | Thread time (s) |
+|---|---|---|---|---|
+| offset, tt sample 1 | vos_uv | 9.196 | 9.179 | 25 against 54 |
+| gain | gain_db | 39.99966 | 39.99966 | 116 against 231 |
+| gain | gain_lin | 99.99729 | 99.99724 | |
+| startup | settle_us | 9.789 | 9.878 | 46 against 103 |
+| duty | duty_error | 3.5e-5 | 2.7e-5 | 13 against 16 |
+
+The duty figure resolves the ph1 and ph2 high times to about 1 ns in 12.5 us,
+so readings near 3e-5 say only that the error is well under the 1e-3 limit.
 
 CLK is written out edge by edge as a PWL source. A PULSE source of this
 period drops the breakpoint at the end of its eighth rising edge (88.5 us),
