@@ -39,8 +39,8 @@ tables: $(VENV)/installed
 build/netlist/%.spice: $(SIZING) $(wildcard netlist/*.j2) $(PIRTO_SOURCES) $(VENV)/installed
 	$(VPY) -m pirto netlist $(SIZING) -o build/netlist --cell $*
 
-# Bench start points from the tt and ss_cold operating points of the schematic
-build/nodeset/chopamp.ns: $(NETLISTS) $(VENV)/installed
+# Bench start points from the tt and cold-corner operating points of the schematic
+build/nodeset/chopamp.ns: $(NETLISTS) $(VENV)/installed signoff/chopamp.limits.toml pirto/nodeset.py
 	@start=$$(date +%s); $(VPY) -m pirto nodeset --netlists build/netlist -o build/nodeset \
 		&& echo "step nodeset: $$(( $$(date +%s) - start )) s"
 

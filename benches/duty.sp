@@ -32,8 +32,9 @@ VCLK CLK 0 PWL(0 0
 + 51u 0 51.005u {vdd} {51.005u + clk_on} {vdd} {51.01u + clk_on} 0
 + 63.5u 0 63.505u {vdd} {63.505u + clk_on} {vdd} {63.51u + clk_on} 0)
 
-* Start from the outputs and inputs at VCM and the inner nets at the tt
-* operating point.
+* Start from the outputs and inputs at VCM and the inner nets at the operating
+* point of the run's corner if it is cold, else at the tt point
+* (doc/operating_point.md).
 .nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2} v(INP)={vdd/2} v(INM)={vdd/2}
 .include $ROOT/build/nodeset/chopamp_ota.ns
 

@@ -41,7 +41,8 @@ VCLK CLK 0 0
 VHOLD HOLD 0 {vdd}
 EPHASE PHASE 0 VDD 0 0
 
-* Start the inner nets at the tt solution, and the outputs and summing nodes
+* Start the inner nets at the solution of the run's corner if it is cold, else
+* at the tt solution (doc/operating_point.md), and the outputs and summing nodes
 * at VCM. From zero, the Newton steps can overshoot until an xhigh_po unit's
 * voltage-dependent body overflows, or turns negative and holds a false
 * solution with nodes outside the rails.

@@ -34,7 +34,8 @@ EPHASE PHASE 0 VDD 0 0
 * nodes far outside the supply, and the voltage-dependent bodies of the
 * xhigh_po units in the network then turn singular or converge to a false
 * solution. At the true operating point the diodes are reverse biased and
-* carry femtoamperes. The inner nets of the opamp start at the tt solution.
+* carry femtoamperes. The inner nets of the opamp start at the solution of the
+* run's corner if it is cold, else at the tt solution (doc/operating_point.md).
 .include $ROOT/build/nodeset/chopamp_ota.ns
 .nodeset v(OUTP)={vdd/2} v(OUTM)={vdd/2} v(INP)={vdd/2} v(INM)={vdd/2}
 

@@ -124,10 +124,12 @@ covering anything today. All other covers are pending keys.
      - Pass, 1.966 V to 1.993 V inside 1.373 V to 2.610 V; runs in
        ``make test`` after the sign-off
    * - Bench start points
-     - ``pirto nodeset`` writes ``build/nodeset/chopamp.ns`` and
-       ``build/nodeset/chopamp_ota.ns`` from the tt operating point of the
-       schematic, and ``build/nodeset/chopamp_ss_cold.ns`` from ss_cold for
-       the fullscale bench. Every amplifier bench includes its file, starts
+     - ``pirto nodeset`` writes ``build/nodeset/chopamp.ns`` from the tt
+       operating point of the schematic, ``build/nodeset/chopamp_ss_cold.ns``
+       from ss_cold for the fullscale bench, and
+       ``build/nodeset/chopamp_ota.ns`` with the point of the run's own
+       corner at ss_cold, ff_cold and sf_cold and the tt point elsewhere,
+       selected in the deck by the kit's corner parameters. Every amplifier bench includes its file, starts
        both outputs and both summing nodes at VCM, and refuses a run with
        any of them more than 0.3 V outside the rails.
      - Built by ``make build``
@@ -690,6 +692,40 @@ and from the helpers' probes of the static benches (issue 16).
        ``doc/noise.md`` gives the correction.
      - ``pirto:check:noise_prediction`` (pending), where the absolute R1
        over temperature enters the noise equation.
+   * - F14
+     - Seven unused ``.param`` lines added to the deck of full-scale sample
+       12 at ss_cold changed its mismatch: the gain read 99.35 where it had
+       read 100.17 with the same seed, and phase 2 was refused in the false
+       state. With the per-corner selectors in every bench, offset_3sigma
+       read 6.47 uV against 9.68 uV, because the 30 samples were other
+       samples.
+     - medium
+     - The selector parameters go only into ``chopamp_ota.ns``, whose
+       benches run no mismatch rows; the benches of chopamp keep start files
+       without parameters, so their samples stay. Any parameter added to a
+       deck of a mismatch row draws new samples, and its figures are then
+       those of another draw.
+     - ``tests/test_nodeset.py`` (no parameter in ``chopamp.ns`` and
+       ``chopamp_ss_cold.ns``); offset_3sigma of the CI run of this change.
+   * - F15
+     - Started at the tt point, the op bench with HOLD at 0 V (a deliberate
+       test copy) lands at tt in the phase that PHASE selects, in both
+       phases, so ``phase_lines_op`` passes; without a start it landed at
+       mid-rail and failed. At ff_hot it lands in phase 2 twice and fails.
+     - low
+     - None: a static operating point cannot tell a held divider from a
+       free one whose latches settle the right way. The chopped benches
+       count the phase edges of a running divider.
+     - Listed miss ``test_hold_low_fails_the_phase_line_row[tt]`` in
+       ``tests/test_ota_benches.py``; the ff_hot case passes.
+   * - F16
+     - At fs_hot the op and noise benches needed gmin stepping from the
+       fs_hot operating point as their start, even at the full printed
+       precision, where the tt point solved directly (op 12 s against 3 s,
+       noise 37 s against 11 s).
+     - low
+     - Only the cold corners take their own point.
+     - The per-bench times of the CI run in ``doc/budget.md``.
 
 Review of the layout plan and runs of the opamp
 ===============================================
@@ -809,7 +845,9 @@ review, and the fixes are in the architecture document.
        ``pirto nodeset`` writes the start points from the tt operating point
        of the schematic in ``make build``, and the amplifier benches include
        them, which cut the operating point of ``chopamp`` at tt from about
-       9 s to 0.3 s. stb_app also allows 1000 Newton iterations before gmin
+       9 s to 0.3 s. The benches of chopamp_ota start from the point of
+       their own corner at the cold corners, which cut stb_app at ss_cold
+       from 202 s to 23 s (``doc/operating_point.md``). stb_app also allows 1000 Newton iterations before gmin
        stepping. Every bench logs its analysis time, and the per-bench
        times on two cores are in ``doc/budget.md``.
    * - R23

@@ -68,7 +68,8 @@ def main(argv=None):
     sizer.add_argument("-o", "--out", default=str(predict.SIZING))
     sizer.add_argument("--workers", type=int, default=1, help="processes that score candidates")
 
-    starts = commands.add_parser("nodeset", help="write the bench start points from the tt operating point")
+    starts = commands.add_parser("nodeset",
+                                 help="write the bench start points from the tt and cold-corner operating points")
     starts.add_argument("--netlists", default="build/netlist", help="folder of the rendered netlists")
     starts.add_argument("-o", "--out", default="build/nodeset")
     starts.add_argument("--runs", default="build/nodeset/run", help="folder of the ngspice run")

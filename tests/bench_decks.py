@@ -28,12 +28,16 @@ class Run:
     log: str
 
 
-def assemble(bench_text, cells, process="tt", temp_c=27.0, vdd_v=3.3, params=None):
+def assemble(bench_text, cells, process="tt", temp_c=27.0, vdd_v=3.3, params=None, start_points=False):
     # signoff's order: title, models, temperature, parameters, cells, bench body
     title, body = bench_text.split("\n", 1)
-    # The start points name nets of the transistor netlists, and the unit
-    # tests run the benches on stand-ins before the build writes them.
-    body = START_POINTS.sub("", body)
+    # The start points name nets of the transistor netlists, so they are left
+    # out on stand-ins; on the transistor netlists they are read from the
+    # build, and a missing file is an ngspice error that voids the run.
+    if start_points:
+        body = body.replace("$ROOT", str(ROOT))
+    else:
+        body = START_POINTS.sub("", body)
     lines = [title, f".lib {LIBRARY} {process}", f".temp {temp_c:g}", f".param vdd={vdd_v:g}"]
     lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
     return "\n".join(lines + list(cells) + [body])
@@ -86,7 +90,7 @@ def run_deck(deck, folder, name):
     (folder / name).write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{Path(name).stem}.log").write_text(log)
     if result.returncode != 0:

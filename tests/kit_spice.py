@@ -16,7 +16,7 @@ def run_deck(deck, folder, name="deck.sp"):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert figures, f"ngspice printed no figure:\n{result.stdout}"

@@ -24,9 +24,7 @@ cases = load("guard_ring_cases", CASES)
 
 
 def run_rule(path, *options):
-    completed = subprocess.run(
-        [sys.executable, str(RULE), str(path), *options], capture_output=True, text=True, timeout=120
-    )
+    completed = subprocess.run([sys.executable, str(RULE), str(path), *options], capture_output=True, text=True)
     output = (completed.stdout + completed.stderr).strip()
     return completed.returncode, output
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from pirto.kit import KitError, corner_models
 from pirto.netlist import render_chopamp, render_ota, render_rfb
 from pirto.opamp import operating_point
 from pirto.sizing import load_sizing
@@ -62,36 +63,18 @@ def corner_table():
 
 
 def model_lines(corner):
-    # Include the .lib section of the process and swap in the corner's resistors
-    # and capacitors, as signoff writes its header; .lib alone gives typical ones.
-    process = corner["process"]
-    text = LIBRARY.read_text()
-    match = re.search(rf"^\.lib {process}\s*\n(.*?)^\.endl {process}\b", text, re.M | re.S)
-    if not match:
-        raise BenchError(f"{LIBRARY}: no .lib {process} section")
-    section = match.group(1)
-
-    res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
-    if (res == "typical") != (cap == "typical"):
+    # the .lib section of the process with the corner's resistors and capacitors, as signoff writes its header
+    res = corner.get("res", "nom")
+    if corner.get("cap", "nom") != res:
         raise BenchError(f"corner {corner.get('name')}: the kit moves res and cap together")
-    if res != "typical":
-        for old, new in (("res_nom", f"res_{res}"), ("cap_nom", f"cap_{cap}"),
-                         ("res_typical__cap_typical", f"res_{res}__cap_{cap}")):
-            if old not in section:
-                raise BenchError(f"{LIBRARY}: no {old} in .lib {process}")
-            section = section.replace(old, new)
-
-    def absolute(match):
-        path = LIBRARY.parent / match[1]
-        if not path.is_file():
-            raise BenchError(f"kit file {path} not found")
-        return f".include {path}"
-    section = re.sub(r"^\.include (\S+)", absolute, section, flags=re.M)
-    return f"* models: .lib {process} of the kit, res {res}, cap {cap}\n{section.strip()}"
+    try:
+        return corner_models(corner["process"], res)
+    except KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck(text, cells, corner, params=None):
-    assembled = assemble(text, cells, corner["process"], corner["temp"], corner["vdd"], params)
+    assembled = assemble(text, cells, corner["process"], corner["temp"], corner["vdd"], params, start_points=True)
     line = f".lib {LIBRARY} {corner['process']}"
     assert assembled.count(line) == 1, f"no model line {line} in the assembled deck"
     return assembled.replace(line, model_lines(corner))
@@ -569,7 +552,17 @@ def test_hold_low_bench_is_marked():
     assert "VHOLD HOLD 0 0" in text and "VHOLD HOLD 0 {vdd}" not in text
 
 
-@pytest.mark.parametrize("corner", HOLD_CORNERS)
+# Listed miss: started at the tt solution, the op with HOLD low lands at tt
+# in the phase that PHASE selects, in both phases, so the phase-line row
+# passes. A static op cannot tell a held divider from a free one whose
+# latches settle the right way; at ff_hot it lands in phase 2 twice.
+HOLD_CASES = [pytest.param("tt", marks=pytest.mark.xfail(
+    strict=True, reason="from the tt start point the op with HOLD low lands in the selected phase at tt")),
+    "ff_hot"]
+assert [getattr(case, "values", (case,))[0] for case in HOLD_CASES] == list(HOLD_CORNERS)
+
+
+@pytest.mark.parametrize("corner", HOLD_CASES)
 def test_hold_low_fails_the_phase_line_row(hold_runs, corner):
     result = hold_runs[corner]
     limit_max = project_limit(RAIL_ROW)

@@ -66,8 +66,9 @@ their own control blocks (`tests/test_rail_guard.py`).
 ## Start points and step control
 
 Every bench starts from a nodeset of the inner nets at the tt operating point
-(`build/nodeset/chopamp.ns`, written by `pirto nodeset`) and of the outputs
-and summing nodes at VCM. The operating point of chopamp then takes 0.3 s
+(`build/nodeset/chopamp.ns`, written by `pirto nodeset`; duty on chopamp_ota
+starts from the point of its own corner at the cold corners, see
+`doc/operating_point.md`) and of the outputs and summing nodes at VCM. The operating point of chopamp then takes 0.3 s
 at tt instead of about 9 s of gmin stepping.
 
 The transients run with trtol of 1 and chgtol of 0.1 pC at a maximum step of

@@ -5,10 +5,74 @@ operating point in each static phase before they measure. The body of an
 xhigh_po unit in the kit model loses resistance as the voltage across it
 rises and turns negative at high voltage, so a Newton step that overshoots can
 end in a false solution with units at tens of volts acting as sources and the
-outputs beyond the supply. Every static bench therefore starts from the tt
+outputs beyond the supply. Every static bench therefore starts from a
 solution of `chopamp`, which `make build` writes to `build/nodeset`, with its
 outputs and summing nodes set to VCM by `.nodeset`. A run with any output or
 summing node more than 0.3 V outside the rails is refused.
+
+## Start points per corner
+
+`pirto nodeset` solves the schematic of `chopamp` with HOLD high in phase 1
+at tt from the outputs and summing nodes alone, and then, from the tt
+solution, at every locked corner colder than 0 C (ss_cold, ff_cold and
+sf_cold), each with the kit header that signoff writes for the corner
+(process, resistors and capacitors). It writes three files:
+
+| File | Benches | Point |
+|---|---|---|
+| `chopamp_ota.ns` | stb, stb_app, gm, duty (chopamp_ota) | the run's own corner at ss_cold, ff_cold and sf_cold; tt elsewhere |
+| `chopamp.ns` | op, offset_static, noise, offset, gain (chopamp) | tt |
+| `chopamp_ss_cold.ns` | fullscale | ss_cold with nominal resistors and capacitors, from the outputs and summing nodes alone |
+
+Each line of `chopamp_ota.ns` is a sum over the start corners of a selector
+parameter times the net's fraction of vdd. A selector is 1 when the kit
+parameters of the run match its corner: the threshold shift of the 5 V nfet
+(`sw_vth0_sky130_fd_pr__nfet_g5v0d10v5`, 0, 0.02, -0.02, -0.045 and
+0.045 V for tt, ss, ff, sf and fs), the xhigh_po sheet resistance
+(`sw_sky130_fd_pr__res_xhigh_po_rs`, 1700, 2000 and 2300 Ohm for low,
+nominal and high) and vdd. The tt selector is 1 minus the others, so tt, the
+hot corners and a run at any other setting start from the tt point.
+`tests/test_nodeset.py` runs the selectors in ngspice on the header of every
+locked corner and of a corner that is none of them.
+
+The rule comes from a whole `signoff run` of a first version of this
+change, which gave every bench and every locked corner its own start, on
+six cores of this machine with two more cores busy, against the whole run of
+the CI of the commit before it on two cores (sums of the ngspice analysis
+times; the loaded run read the benches whose start did not change, offset and
+gain, about 1.4 times slower):
+
+| Bench and corner | tt start (CI run) | own start (loaded run) |
+|---|---|---|
+| stb_app, ss_cold | 202 s | 23 s |
+| stb_app, sf_cold | 73 s | 9 s |
+| stb, ss_cold and sf_cold | 22 s and 26 s | 19 s and 22 s |
+| noise, ss_cold | 64 s | 46 s |
+| op, ss_cold and sf_cold | 12 s each | 3 s and 2 s |
+| noise, fs_hot | 11 s | 37 s |
+| op, fs_hot | 3 s | 12 s |
+
+At fs_hot the op and noise benches needed gmin stepping from their own point,
+even with the nodeset at the full printed precision of the solution, where
+the tt point solved directly, so the hot corners keep the tt start.
+
+The benches of chopamp keep files of one point, without parameters, because
+adding parameter lines to a deck changes the mismatch draw of a seed. With
+only the seven selector `.param` lines added to the deck of the full-scale
+sample 12 at ss_cold, and its start point left as it was, the gain read
+99.35 where it had read 100.17, and phase 2 of that copy was refused in the
+false state. In the first version's run the offset samples at tt were other
+samples (offset_3sigma 6.47 uV against 9.68 uV), three full-scale samples
+were void against one, and the swapped-demodulator fault at ss_cold latched
+with VOUTM at 3.321 V, 0.32 V above VDD, which the rail guard refused (the
+fault was still caught). The mismatch rows of chopamp keep their samples in
+this change: offset, gain, noise and op include the same tt file as before,
+and fullscale the same ss_cold file. From an ss_cold point solved with the
+corner's high resistors and capacitors, 28 of the 30 full-scale samples read
+(`signoff sim signoff/chopamp.toml fullscale --corner ss_cold --samples 30`
+on six cores, 279 s): sample 14 read 39.9665 dB, and samples 15 and 28 were
+refused in the false state, where the point with nominal ones leaves only
+sample 14 refused. So the fullscale file keeps the nominal point.
 
 ## Start points and guard
 
