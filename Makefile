@@ -5,6 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export OMP_NUM_THREADS = 1
 
+# unit-test workers, one per core that the run may use
+JOBS ?= $(shell nproc)
+
 VENV := .venv
 VPY := $(VENV)/bin/python
 SIZING := designs/chopamp/sizing.toml
@@ -21,12 +24,14 @@ test: unit build guard-ring signoff cm1-window prediction
 # Python environment, packages by name
 $(VENV)/installed: Makefile
 	@start=$$(date +%s); $(PYTHON) -m venv $(VENV) \
-		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'scipy>=1.11' 'pytest>=7' 'klayout>=0.30' \
+		&& $(VPY) -m pip install --quiet --no-cache-dir 'jinja2>=3.1' 'numpy>=1.26' 'scipy>=1.11' 'pytest>=7' 'pytest-xdist>=3' 'klayout>=0.30' \
 		&& touch $@ && echo "step install: $$(( $$(date +%s) - start )) s"
 
-# the prediction and transient guard tests read the built netlists and start points
+# the prediction and transient guard tests read the built netlists and start points;
+# one pytest worker per core, each test file on one worker for its shared runs
 unit: $(VENV)/installed $(NETLISTS) build/nodeset/chopamp.ns
-	@start=$$(date +%s); $(VPY) -m pytest -v -rxX tests && echo "step unit: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(VPY) -m pytest -v -rxX -n $(JOBS) --dist loadfile tests \
+		&& echo "step unit: $$(( $$(date +%s) - start )) s"
 
 build: $(NETLISTS) build/nodeset/chopamp.ns build/layout/chopamp_rfb.gds
 

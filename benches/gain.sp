@@ -78,8 +78,9 @@ BLATCH LATCH 0 V = abs(v(VOUTP, VOUTM) - 100 * v(VID))
 set wr_singlescale
 set wr_vecnames
 
-* End once a latched loop has shown it over the last period at 0 V.
-stop when time > 113.6u when time < 113.71u when v(latch) > 1
+* End once a latched loop has shown it over the first whole period at 0 V,
+* which ends at the ph1 rise near 63.55 us.
+stop when time > 63.6u when time < 63.71u when v(latch) > 1
 tran 10n 338.7u 0 1u
 
 * record for benches/chopped.py

@@ -996,10 +996,11 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        a run ends early once its figure is decided. The CI run must come in
        under 50 minutes on two cores and log the time of every bench.
      - The fullscale bench takes its levels in one DC sweep per phase, the
-       gain bench ends at 113.7 us once a latched loop has shown it, and
+       gain bench ends at 63.6 us once a latched loop has shown it, and
        the per-bench times on two cores are in ``doc/budget.md``. The CI run
-       of the commit that added the chopped benches took 45 min 52 s on two
-       cores, the sign-off 39 min 9 s of it (``doc/budget.md``).
+       of the commit that gave the opamp benches per-corner start points
+       took 44 min 14 s on two cores, the sign-off 37 min 41 s of it
+       (``doc/budget.md``).
    * - R30
      - With the swapped-demodulator fault, each static phase has positive
        feedback and sits at its unstable equilibrium. The incremental gain

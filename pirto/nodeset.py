@@ -1,4 +1,4 @@
-"""Start points of the bench operating points, one for each locked corner"""
+"""Start points of the bench operating points"""
 
 import math
 import os
@@ -37,7 +37,8 @@ VDD_TOLERANCE_V = 1e-3
 OWN_START_BELOW_C = 0.0
 # The full-scale bench has a start file of its own at ss_cold, solved with
 # nominal resistors and capacitors: from that point 29 of its 30 samples read
-# in the CI run of issue 16, from the point with the corner's high ones 28.
+# in the sign-off runs of issue 16, from a point with the corner's high ones
+# 28 of 30 (doc/operating_point.md).
 SINGLE = "ss_cold"
 SINGLE_RC = "nom"
 

@@ -67,7 +67,7 @@ LEVELS_V = (0.0, 1e-3, -11.6e-3, 22.2e-3)
 KICK_V = 1.0
 ZERO_OUTPUT_V = 3e-3
 # first stop of benches/gain.sp when latched, from the deck's stop window on a small circuit
-GAIN_DECK_STOP_S = 113.61e-6
+GAIN_DECK_STOP_S = 63.61e-6
 LATCHED_STOP_S = 188.7e-6
 
 # start-up parts after the ramp
@@ -318,6 +318,14 @@ def test_gain_stop_argument_is_the_deck_stop():
     assert tran, "benches/gain.sp has no tran line in microseconds"
     print(f"post stop {stop_s * 1e6:g} us, tran stop {tran[1]} us")
     assert stop_s == pytest.approx(float(tran[1]) * 1e-6, rel=1e-9)
+
+
+def test_latched_stop_constant_is_in_the_deck_window():
+    window = re.search(r"^stop when time > ([0-9.]+)u when time < ([0-9.]+)u when v\(latch\) > 1$",
+                       (ROOT / "benches/gain.sp").read_text(), re.M)
+    assert window, "benches/gain.sp has no stop window for a latched run"
+    print(f"deck stops a latched run between {window[1]} us and {window[2]} us")
+    assert float(window[1]) * 1e-6 < GAIN_DECK_STOP_S < float(window[2]) * 1e-6
 
 
 # record reader

@@ -26,8 +26,9 @@ make test   # unit tests, the same build, the guard-ring rule and the whole sign
 
 Each target creates a virtual environment in `.venv` on first use and
 installs the Python packages it needs by name from PyPI (Jinja2, NumPy,
-SciPy, pytest and KLayout's `klayout` module). Built files go under `build/` and are never
-committed.
+SciPy, pytest with pytest-xdist, and KLayout's `klayout` module). The unit
+tests run on one pytest worker per core (`make unit JOBS=1` runs them on
+one). Built files go under `build/` and are never committed.
 
 ## Tools you need
 

@@ -10,7 +10,7 @@ its row fails.
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
 | offset | chopamp, inputs at VCM, HOLD released at 0.51 us | 64 us, the last whole ph1 period (38.5 us to 63.5 us) averaged | `vos_uv` (output over 100), `cm1_v`, `ripple_mv`, `out_cm_mv` |
-| gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 113.7 us once a latched loop has shown it at 0 V | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
+| gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 63.6 us once a latched loop has shown it over the first whole period at 0 V | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
 | startup | chopamp, VDD, IBIAS and VCM ramped from 0 in 10 us, CLK high level following VDD, HOLD low | 90 us at a 200 ns step | `settle_us`, `settle_cm_us`, `settle_dm_us`, `final_vod_mv`, `cm_spike_mv` |
 | duty | chopamp_ota in unity feedback, CLK high for 40 % and then 60 % of its period | two 64 us runs | `duty_error` (the larger), `duty_40`, `duty_60`, the ph1 and ph2 high times |
 
