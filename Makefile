@@ -45,7 +45,7 @@ build/netlist/%.spice: $(SIZING) $(wildcard netlist/*.j2) $(PIRTO_SOURCES) $(VEN
 	$(VPY) -m pirto netlist $(SIZING) -o build/netlist --cell $*
 
 # Bench start points from the tt and cold-corner operating points of the schematic
-build/nodeset/chopamp.ns: $(NETLISTS) $(VENV)/installed signoff/chopamp.limits.toml pirto/nodeset.py
+build/nodeset/chopamp.ns: $(NETLISTS) $(VENV)/installed signoff/chopamp.limits.toml
 	@start=$$(date +%s); $(VPY) -m pirto nodeset --netlists build/netlist -o build/nodeset \
 		&& echo "step nodeset: $$(( $$(date +%s) - start )) s"
 

@@ -107,17 +107,19 @@ def parse_nodes(text, where="node file"):
     return nodes
 
 
+def net_fractions(nodes, vdd_v, prefix, replacement):
+    """Inner nets under prefix, renamed for the bench, with their voltage as a fraction of the supply"""
+    fractions = {f"{replacement}{name[len(prefix):]}": f"{value / vdd_v:.6g}"
+                 for name, value in sorted(nodes.items()) if name.startswith(prefix) and not SKIPPED.match(name)}
+    if not fractions:
+        raise NodesetError(f"no inner net under {prefix}")
+    return fractions
+
+
 def nodeset_lines(nodes, vdd_v, prefix, replacement):
     """Nodeset lines of the inner nets under prefix, as fractions of the supply"""
-    lines = []
-    for name, value in sorted(nodes.items()):
-        if not name.startswith(prefix) or SKIPPED.match(name):
-            continue
-        fraction = value / vdd_v
-        lines.append(f".nodeset v({replacement}{name[len(prefix):]})={{{fraction:.6g}*vdd}}")
-    if not lines:
-        raise NodesetError(f"no inner net under {prefix}")
-    return lines
+    return [f".nodeset v({net})={{{fraction}*vdd}}"
+            for net, fraction in net_fractions(nodes, vdd_v, prefix, replacement).items()]
 
 
 def corner_keys(corners):
@@ -172,10 +174,7 @@ def selector_lines(keys, tolerances, first=FIRST):
 
 def corner_lines(points, prefix, replacement):
     """Nodeset lines of the inner nets under prefix, each a sum over the corners of selector x fraction x vdd"""
-    fractions = {}
-    for name, (nodes, vdd_v) in points.items():
-        lines = nodeset_lines(nodes, vdd_v, prefix, replacement)
-        fractions[name] = dict(re.match(r"^\.nodeset v\(([^)]+)\)=\{(\S+)\*vdd\}$", line).groups() for line in lines)
+    fractions = {name: net_fractions(nodes, vdd_v, prefix, replacement) for name, (nodes, vdd_v) in points.items()}
     nets = None
     for name, values in fractions.items():
         if nets is None:

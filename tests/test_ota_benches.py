@@ -558,8 +558,8 @@ def test_hold_low_bench_is_marked():
 # latches settle the right way; at ff_hot it lands in phase 2 twice.
 HOLD_CASES = [pytest.param("tt", marks=pytest.mark.xfail(
     strict=True, reason="from the tt start point the op with HOLD low lands in the selected phase at tt")),
-    "ff_hot"]
-assert [getattr(case, "values", (case,))[0] for case in HOLD_CASES] == list(HOLD_CORNERS)
+    pytest.param("ff_hot")]
+assert [case.values[0] for case in HOLD_CASES] == list(HOLD_CORNERS)
 
 
 @pytest.mark.parametrize("corner", HOLD_CASES)
