@@ -7,10 +7,10 @@ VDD VDD 0 {vdd}
 VCM VCM 0 {vdd/2}
 IBIAS VDD IBIAS 10u
 
-* input levels of the sweep, at steps 0, 1 and 2 of VSTEP
+* input levels at steps 0, 1 and 2 of VSTEP, each held for 60 us after a 5 us ramp
 .param level_neg=-11.6m
 .param level_pos=22.2m
-VSTEP STEP 0 0
+VSTEP STEP 0 pwl(0 0 5u 0 10u 1 70u 1 75u 2 135u 2)
 BIN VIN 0 V = pwl(v(STEP), 0, 0, 1, {level_neg}, 2, {level_pos})
 
 * differential input about VCM
@@ -26,20 +26,18 @@ VCLK CLK 0 0
 VHOLD HOLD 0 {vdd}
 EPHASE PHASE 0 VDD 0 0
 
-* Start the first point of each sweep with the inner nets at the ss_cold
+* Start the operating point of each phase with the inner nets at the ss_cold
 * solution, where the row runs, and the outputs and summing nodes at VCM. From
 * zero, Newton steps can carry an xhigh_po unit into the false state of its
-* voltage-dependent body, with negative resistance. The tt start took twice as
-* long at ss_cold.
+* voltage-dependent body, with negative resistance.
 .include $ROOT/build/nodeset/chopamp_ss_cold.ns
 .nodeset v(VOUTP)={vdd/2} v(VOUTM)={vdd/2} v(xdut.SUMP)={vdd/2} v(xdut.SUMM)={vdd/2}
 
-* At ss_cold with mismatch every level falls back to gmin stepping, so Newton
-* is skipped there. Over the 30 samples this took 18 thread minutes against 30
-* without it, and lost one sample to the false state (sample 14, phase 2)
-* where plain gmin stepping lost three and source stepping four to an
-* overflow of the xhigh_po body expression, which ngspice reports as an error.
-.option noopiter itl2=20
+* The levels are held in a transient rather than solved as DC points. At
+* ss_cold with mismatch Newton fails at every level away from 0 on a singular
+* xhigh_po body node, and the gmin and source stepping that follow overflow
+* the body expression or end in its false state in some samples. The
+* transient reaches each level in small steps from the operating point at 0.
 
 .control
 * results of both phases, slot 2 * (phase - 1) + level - 1
@@ -53,6 +51,7 @@ let drift = vector(2) * 0
 let excess = vector(2) * 0
 let rail = vector(2) * 0
 let rail_ok = vector(2) * 0
+let settle = vector(2) * 0
 
 foreach phase 1 2
   * select the phase
@@ -60,10 +59,10 @@ foreach phase 1 2
     alter ephase gain = 1
   end
 
-  * input at 0, then at each level from the last solution
-  dc vstep 0 2 1
+  * input at 0, then each level in turn
+  tran 0.5u 136u 0 5u
 
-  * output and summing nodes outside the rails, at every level
+  * output and summing nodes outside the rails, over the record
   let high = v(vdd)[0]
   let outside = vector(8) * 0
   let outside[0] = vecmax(v(voutp)) - high
@@ -77,30 +76,55 @@ foreach phase 1 2
   let excess_mv = 1000 * vecmax(outside)
   let {$results}.excess[$phase - 1] = excess_mv
 
-  * output common mode against VCM, at every level
+  * output common mode against VCM, over the record
   let drift_mv = 1000 * vecmax(abs((v(voutp) + v(voutm)) / 2 - v(vcm)))
   let {$results}.drift[$phase - 1] = drift_mv
 
-  * Check that the sweep holds the 0, -11.6 mV and +22.2 mV levels in that
-  * order. ngspice reads an index past the end as the last point, with a
-  * warning only, so a short sweep would repeat a level.
-  let vin = v(vinp) - v(vinm)
-  let swept = length(vin) eq 3
-  if swept
-    let swept = (abs(vin[0]) lt 1e-6) * (vin[1] lt 0) * (vin[2] gt 0)
-  end
+  * input and output at the start and at the end of each hold, and 10 us before
+  let input = v(vinp) - v(vinm)
+  let output = v(voutp) - v(voutm)
+  meas tran vin_zero find input at=0
+  meas tran vin_neg find input at=70u
+  meas tran vin_pos find input at=135u
+  meas tran vout_zero_start find output at=0
+  meas tran vout_neg_early find output at=60u
+  meas tran vout_neg_end find output at=70u
+  meas tran vout_pos_early find output at=125u
+  meas tran vout_pos_end find output at=135u
+  let vin = vector(3) * 0
+  let vin[0] = vin_zero
+  let vin[1] = vin_neg
+  let vin[2] = vin_pos
+  let vout = vector(3) * 0
+  let vout[0] = vout_zero_start
+  let vout[1] = vout_neg_end
+  let vout[2] = vout_pos_end
+
+  * Check that the record holds the 0, -11.6 mV and +22.2 mV levels in that
+  * order, so a missing level cannot be read twice.
+  let swept = (abs(vin[0]) lt 1e-6) * (vin[1] lt 0) * (vin[2] gt 0)
   if swept = 0
-    echo "gain_phase{$phase} not printed: the sweep does not hold the 0, -11.6 mV and +22.2 mV levels in that order"
+    echo "gain_phase{$phase} not printed: the record does not hold the 0, -11.6 mV and +22.2 mV levels in that order"
+  end
+
+  * output drift over the last 10 us of each level
+  let moved = vector(2) * 0
+  let moved[0] = abs(vout_neg_end - vout_neg_early)
+  let moved[1] = abs(vout_pos_end - vout_pos_early)
+  let moved_uv = 1e6 * vecmax(moved)
+  let {$results}.settle[$phase - 1] = moved_uv
+  let settled = moved_uv le 1000
+  if settled = 0
+    echo "gain_phase{$phase} not printed: the output moved more than 1 mV over the last 10 us of a level"
   end
 
   * A point outside the rails is the false state of the xhigh_po body, and
   * one with its common mode 100 mV or more from VCM a false solution.
-  let vout = v(voutp) - v(voutm)
-  let guarded = (excess_mv le 300) * (drift_mv lt 100) * vecmin(abs(vout) lt 1e300)
+  let guarded = (excess_mv le 300) * (drift_mv lt 100) * vecmin(abs(output) lt 1e300)
   if guarded = 0
     echo "gain_phase{$phase} not printed: an output or summing node is more than 300 mV outside the rails, the output common mode is 100 mV or more from VCM, or an output is not finite"
   end
-  let ok = swept * guarded
+  let ok = swept * settled * guarded
   let {$results}.phase_ok[$phase - 1] = ok
   if ok
     let vout_zero = vout[0]
@@ -127,7 +151,7 @@ foreach phase 1 2
     end
   end
 
-  * phase lines against their rails, at every level
+  * phase lines against their rails, over the record
   let first = 2 - $phase
   let second = $phase - 1
   let ph1 = v(xdut.xota.ph1)
@@ -157,6 +181,8 @@ let drift_max = vecmax(drift)
 let excess_max = vecmax(excess)
 echo "out_cm_mv = $&drift_max"
 echo "rail_excess_mv = $&excess_max"
+let settle_max = vecmax(settle)
+echo "settle_uv = $&settle_max"
 if vecmin(rail_ok) = 1
   let rail_max = vecmax(rail)
   echo "phase_rail_mv = $&rail_max"

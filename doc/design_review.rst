@@ -105,10 +105,9 @@ covering anything today. All other covers are pending keys.
    * - Project rows ``fullscale_gain`` and ``clock_duty``
      - The static full-scale bench with 30 samples at ss_cold, and the duty
        bench at 40 % and 60 % CLK duty with \|2D - 1| under 1e-3
-     - ``fullscale_gain`` not measured: 29 of 30 samples read 39.920 dB to
-       40.058 dB, and sample 14 is refused in the xhigh_po false state
-       (pending, ``doc/chopped.md``); \|2D - 1| at most 4.9e-5 (fs_hot)
-       (signoff run of issue 16)
+     - ``fullscale_gain`` met on the schematic, 39.9196 dB to 40.0581 dB
+       over the 30 samples (F17, pending on the layout of ``chopamp``);
+       \|2D - 1| at most 4.9e-5 (fs_hot) (signoff run of issue 16)
    * - Faults ``halved_cm1`` and ``swapped_demodulator``
      - Cm1 halved in the sizing loader, which must fail
        ``spec:phase_margin``, and the phases of the chopper at the
@@ -139,7 +138,8 @@ covering anything today. All other covers are pending keys.
      - The edge and rail guards of the transients, with a copy of the
        offset deck whose step glitches the divider and a copy started in
        the false state, the added noise part against a linear-resistor
-       deck, the refusal of a negative full-scale gain, the refusal of
+       deck, the refusal of a negative full-scale gain and of an unsettled
+       full-scale level, the refusal of
        a false state by the static benches, and the window check on
        prepared logs
      - Runs with ``make unit``; the flipped stage-1 case of the fullscale
@@ -726,6 +726,28 @@ and from the helpers' probes of the static benches (issue 16).
      - low
      - Only the cold corners take their own point.
      - The per-bench times of the CI run in ``doc/budget.md``.
+   * - F17
+     - The DC sweep of the full-scale bench cannot solve a level away from
+       0 at ss_cold with mismatch. Newton stops on a singular matrix at an
+       xhigh_po body node (``xdut.xrfb.xr2p2.x0.t1`` in sample 1), and the
+       gmin stepping that follows costs 32 s to 60 s of one thread a sample.
+       In sample 14 it left phase 2 in the false state, 1.4 V outside the
+       rails, so ``fullscale_gain`` could not be measured. In a trial of
+       ngspice's transient operating point at each level (``optran``),
+       a 30 us run put sample 1 in the false state and a 20 us run read
+       39.80 dB where the sweep reads 40.02 dB.
+     - medium
+     - Each phase is one transient from its operating point at 0 V. The
+       input is ramped in 5 us to each level and held for 60 us, and the
+       levels are read at the end of the holds. A phase whose output moves
+       more than 1 mV over the last 10 us of a hold is refused. The 30
+       samples all read, 39.9196 dB to 40.0581 dB, the 29 that the sweep
+       measured within 0.0001 dB of their sweep values, and the output moved
+       25 uV to 44 uV over the last 10 us. A sample takes 10 s to 18 s of one
+       thread (``signoff sim ... fullscale --corner ss_cold --samples 30``
+       on six cores).
+     - Row ``fullscale_gain`` on the schematic; the settling refusal just
+       past and inside 1 mV at each level in ``tests/test_fullscale_bench.py``.
 
 Review of the layout plan and runs of the opamp
 ===============================================
@@ -935,11 +957,10 @@ review, and the fixes are in the architecture document.
        0.2 dB of 40 dB. The chopped gain run with 30 samples moves to the
        crossing run.
      - Project row ``fullscale_gain`` with the fullscale bench, 30 samples
-       at ss_cold, and ``tests/test_fullscale_bench.py``. The row is not
-       measured yet: one sample in 30 lands in the false state or voids its
-       run with an overflow of the xhigh_po expression
-       (``chopamp:spec:fullscale_gain/schematic``, pending). The chopped gain bench with 30 samples at ss_cold waits on
-       ``pirto:run:crossing`` (pending).
+       at ss_cold, and ``tests/test_fullscale_bench.py``. The row is met on
+       the schematic since the levels are held in a transient (F17), and it
+       waits on the layout of ``chopamp``. The chopped gain bench with 30
+       samples at ss_cold waits on ``pirto:run:crossing`` (pending).
 
 Review of the bench and budget change
 =====================================
@@ -995,8 +1016,9 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        are taken in one DC sweep per phase, offset runs are 60 us long, and
        a run ends early once its figure is decided. The CI run must come in
        under 50 minutes on two cores and log the time of every bench.
-     - The fullscale bench takes its levels in one DC sweep per phase, the
-       gain bench ends at 63.6 us once a latched loop has shown it, and
+     - The fullscale bench takes its levels in one transient per phase
+       (F17, in place of the DC sweep, which fell back to gmin stepping at
+       every level), the gain bench ends at 63.6 us once a latched loop has shown it, and
        the per-bench times on two cores are in ``doc/budget.md``. The CI run
        of the commit that gave the opamp benches per-corner start points
        took 44 min 14 s on two cores, the sign-off 37 min 41 s of it
@@ -1013,8 +1035,9 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        (-200 dB at every locked corner, the outputs latched at the rails). The static refusal does not catch it: with the
        demodulator swapped the DC solution sits at the unstable equilibrium
        with an incremental gain of about +100, not -100 (+99.9997 to
-       +99.9999 on the transistor netlist at tt, 100.002 on the stand-in),
-       because the input error there is still near zero.
+       +99.9999 on the transistor netlist at tt with the DC sweep, 100.002
+       on the stand-in with the DC sweep and with the held-level transient
+       of F17), because the input error there is still near zero.
        ``tests/test_fullscale_bench.py`` keeps the stand-in case with stage 1
        inverted as a listed miss, and still refuses a true negative gain
        (R2 returned to the same-side output).

@@ -13,7 +13,14 @@ from tests.bench_decks import LIBRARY, ROOT, BenchError, assemble, run_deck, sta
 from tests.bench_decks import planted_bench as shared_planted_bench
 
 LINEAR_RFB = ROOT / "tests/cases/noise_linear_rfb.sp"
-SWEEP_LINE = "dc vstep 0 2 1"
+# VSTEP holds 0 until 5 us, step 1 from 10 us to 70 us and step 2 from 75 us to 135 us
+NEG_HOLD = "10u 1 70u 1"
+POS_HOLD = "75u 2 135u 2"
+HOLD_US = 60.0
+WINDOW_US = 10.0
+SETTLE_LIMIT_UV = 1000.0
+SETTLE_STEP_UV = 100.0
+SETTLE_TOLERANCE = 0.02
 PROCESS = "tt"
 TEMP_C = 27.0
 VDD_V = 3.3
@@ -82,6 +89,22 @@ def offset_for_output(params, vout_v):
     return vout_v / offset_gain
 
 
+# The stand-in's poles suit the chopped benches, and its closed loop takes
+# far longer than a 60 us hold to settle. Its capacitors are scaled down here,
+# and stage 1's by its own gm as well, so every level settles within the hold.
+# None of them enters the DC figures.
+CAPACITORS = ("stage1_c", "stage2_c", "out_c", "sense_c", "sense_mid_c", "cmfb_c", "cm1_c", "cm1_out_c", "cm1_gate_c")
+POLE_SHIFT = 1e3
+
+
+def settling_ota(ota):
+    params = standin.standin_params(ota)
+    base = standin.standin_params(standin.standin_text())
+    values = {name: params[name] / POLE_SHIFT for name in CAPACITORS}
+    values["stage1_c"] = params["stage1_c"] / POLE_SHIFT ** 2 * params["stage1_gm"] / base["stage1_gm"]
+    return standin.with_params(ota, **values)
+
+
 # decks
 
 def bench_for_standin(text=None):
@@ -140,6 +163,17 @@ def bent_network(pos_per_v, neg_per_v):
                   f"R2 set by the output, {pos_per_v:g}/V above zero and {neg_per_v:g}/V below, for tests/test_fullscale_bench.py")
 
 
+def drifting_bench(level, drift_uv, gain):
+    # Deliberate test bug: the input keeps moving through the hold of one
+    # level, at a rate that moves the output by drift_uv in WINDOW_US.
+    span_v = LEVELS_V["neg"] if level == "neg" else LEVELS_V["pos"] - LEVELS_V["neg"]
+    steps = drift_uv * 1e-6 / gain / abs(span_v) * HOLD_US / WINDOW_US
+    hold = NEG_HOLD if level == "neg" else POS_HOLD
+    start, end = hold.rsplit(" ", 1)
+    return planted_bench([(hold, f"{start} {float(end) - steps:.9g}")],
+                         f"input drifts through the {level} level, {drift_uv:g} uV of output in {WINDOW_US:g} us")
+
+
 def positive_network():
     # R2 returned to the output on its own side, so the network closes positive feedback
     return edited(linear_network(), [("R2P SUMP OUTM", "R2P SUMP OUTP"), ("R2M SUMM OUTP", "R2M SUMM OUTM")],
@@ -159,7 +193,7 @@ class Case:
 def deck_text(case):
     text = bench_for_standin() if case.text is None else case.text
     network = linear_network() if case.network is None else case.network
-    cells = (case.ota, network, standin.TOP.read_text())
+    cells = (settling_ota(case.ota), network, standin.TOP.read_text())
     deck = assemble(text, cells, PROCESS, TEMP_C, VDD_V, {"r1_ohm": R1_OHM, "r2_ohm": R2_OHM})
 
     # no kit device in the deck, so the models are left out
@@ -180,9 +214,14 @@ def build_cases():
         "neg_worse": Case("R2 falls with the negative output", level, bent_network(*NEG_WORSE_SLOPES)),
         "flipped": Case("stage-1 sign flipped in phase 2", flipped_ota()),
         "positive_network": Case("R2 to the same-side output", text, positive_network()),
-        "missing_level": Case("sweep without its last level", text, text=planted_bench(
-            [(SWEEP_LINE, "dc vstep 0 1 1")], "sweep stops at the -11.6 mV level")),
+        "missing_level": Case("record without its last level", text, text=planted_bench(
+            [(POS_HOLD, "75u 1 135u 1")], "input stays at the -11.6 mV level")),
     }
+    for level in LEVELS_V:
+        for label, sign in (("inside", -1), ("past", 1)):
+            drift_uv = SETTLE_LIMIT_UV + sign * SETTLE_STEP_UV
+            cases[f"settle_{level}_{label}"] = Case(f"output drifting {drift_uv:g} uV at the {level} level", text,
+                                                    text=drifting_bench(level, drift_uv, gain))
     for label, sign in (("inside", -1), ("past", 1)):
         # At the +22.2 mV level VOUTP sits above VDD, and VOUTM below 0, by the excess.
         excess_v = (RAIL_LIMIT_MV + sign * GUARD_STEP_MV) / 1e3
@@ -313,9 +352,10 @@ def test_negative_gain_refused(runs):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "With stage 1 inverted the DC solution is the unstable equilibrium, where the input error "
-    "(Vin R2 - Vout R1) / (R1 + R2) is still near zero, so the gain reads +100 with the sign kept "
-    "(closed form 100.00x); a static sweep cannot show the swapped demodulator by the sign of its gain."))
+    "With stage 1 inverted the phase-2 operating point is the unstable equilibrium, where the input "
+    "error (Vin R2 - Vout R1) / (R1 + R2) is still near zero, and the held levels of the stand-in stay "
+    "on it, so the gain reads +100 with the sign kept (closed form 100.00x); the static bench cannot "
+    "show the swapped demodulator by the sign of its gain."))
 def test_flipped_stage1_refused(runs):
     run = runs["flipped"]
     params = standin.standin_params(standin.standin_text())
@@ -332,8 +372,8 @@ def test_missing_level_refused(runs):
         print(f"missing_level: {line}")
     assert not gain_figures(run.figures), f"missing_level: printed {gain_figures(run.figures)}"
     for phase in PHASES:
-        assert any(line.startswith(f"gain_phase{phase} not printed: the sweep does not hold") for line in lines), \
-            f"missing_level: no sweep refusal for phase {phase}"
+        assert any(line.startswith(f"gain_phase{phase} not printed: the record does not hold") for line in lines), \
+            f"missing_level: no level refusal for phase {phase}"
     assert any(line.startswith("fullscale_db not printed: a phase is refused") for line in lines)
 
 
@@ -351,3 +391,33 @@ def test_guard(runs, name, figure, target_mv, prints):
     else:
         assert not gain_figures(run.figures), f"{name}: printed {gain_figures(run.figures)}"
         assert any(line.startswith("fullscale_db not printed: a phase is refused") for line in refusals(run.log))
+
+
+def test_settled_levels(runs):
+    for name in ("phase1_worse", "pos_worse"):
+        value = runs[name].figures["settle_uv"]
+        print(f"{name}: settle_uv = {value}")
+        assert value < SETTLE_LIMIT_UV / 10, f"{name}: settle_uv = {value}, limit {SETTLE_LIMIT_UV:g}"
+
+
+@pytest.mark.parametrize("level", tuple(LEVELS_V))
+@pytest.mark.parametrize("label, prints", [("inside", True), ("past", False)])
+def test_settle_guard(runs, level, label, prints):
+    # one level drifts and the other is settled, so the larger must be the drifting one
+    name = f"settle_{level}_{label}"
+    run = runs[name]
+    drift_uv = SETTLE_LIMIT_UV + (1 if label == "past" else -1) * SETTLE_STEP_UV
+    value = run.figures["settle_uv"]
+    lines = refusals(run.log)
+    print(f"{name}: settle_uv = {value}, aimed at {drift_uv:g}, fullscale_db = {run.figures.get('fullscale_db')}")
+    for line in lines:
+        print(f"{name}: {line}")
+    assert value == pytest.approx(drift_uv, rel=SETTLE_TOLERANCE), f"{name}: settle_uv = {value}, aimed at {drift_uv:g}"
+    if prints:
+        assert run.figures["fullscale_db"] == pytest.approx(TARGET_DB, abs=0.01), \
+            f"{name}: fullscale_db = {run.figures.get('fullscale_db')}"
+    else:
+        assert not gain_figures(run.figures), f"{name}: printed {gain_figures(run.figures)}"
+        for phase in PHASES:
+            assert any(line.startswith(f"gain_phase{phase} not printed: the output moved") for line in lines), \
+                f"{name}: no settling refusal for phase {phase}"

@@ -107,16 +107,28 @@ the kick was left at the 0 V level there and the gain read 39.799 dB.
 ## Full scale at ss_cold
 
 The static `fullscale` bench bounds the ripple envelope of the chopped output
-at ss_cold (design review R26). It is not a transient, but its 30 samples are
-the second largest item of the budget. Each sample costs 30 s to 90 s of one
-thread, because at ss_cold with mismatch every level of the DC sweep falls
-back to gmin stepping: a start from the ss_cold operating point, a start with
-the level's output voltages, a sweep in quarter steps, separate operating
-points per level, 400 Newton iterations, more or fewer gmin steps and a
-1 TOhm shunt on every node were tried on sample 1 and none converged
-directly. The same operating point at level 0 converges in 0.2 s.
+at ss_cold (design review R26). With HOLD high and the clock stopped, each
+phase is one transient from its operating point at 0 V. The input is ramped
+in 5 us to -11.6 mV and held until 70 us, then ramped to +22.2 mV and held
+until 135 us, and the output is read at 0, 70 us and 135 us. The incremental
+gains against the 0 V reading give `fullscale_db`, the one farthest from
+40 dB over both phases and both levels.
 
-The convergence aids themselves fail in a few samples, each in its own way:
+Besides the rail, common-mode and sign guards of the static benches, the
+bench refuses a phase whose output moved more than 1 mV over the last 10 us
+of either hold (`settle_uv`, the larger over both phases), and one whose
+record does not hold the three levels in order. The closed loop settles with
+a time constant of about 5 us at ss_cold, and the 30 samples moved 25 uV to
+44 uV over those 10 us.
+
+The levels were first taken in one DC sweep per phase. At ss_cold with
+mismatch, Newton stopped at every level away from 0 on a singular matrix at
+an xhigh_po body node, so every level fell back to gmin stepping, at 32 s to
+60 s of one thread a sample. A start from the ss_cold operating point, a
+start with the level's output voltages, a sweep in quarter steps, separate
+operating points per level, 400 Newton iterations, more or fewer gmin steps
+and a 1 TOhm shunt on every node were tried on sample 1, and none converged
+directly. The convergence aids themselves failed in a few samples:
 
 | Setting | Samples lost | Thread minutes for 30 |
 |---|---|---|
@@ -124,10 +136,13 @@ The convergence aids themselves fail in a few samples, each in its own way:
 | source stepping (`gminsteps=0`) | 4 (6, 21, 23, 29), the same overflow | 32 |
 | clamp diodes at the outputs and summing nodes | 3 of the first 11, the same overflow | not finished |
 | clamps and `noopiter itl2=20` | 1 of the first 15, the same overflow | not finished |
-| `noopiter itl2=20`, kept | 1 (14), phase 2 in the false state, refused | 18 |
+| `noopiter itl2=20` | 1 (14), phase 2 in the false state, refused | 18 to 22 |
+| ngspice's transient operating point at each level (`optran 1 0 0 100n 50u 0`), samples 1 and 14 only | none | 0.6 a sample |
+| the same with a 30 us or 20 us run | sample 1 in the false state (30 us), 39.80 dB against 40.02 dB (20 us) | |
+| held levels in one transient per phase, kept | none | 6.2 |
 
-signoff voids a run with any ngspice error, and the bench refuses the false
-state, so the row `fullscale_gain` is not measured and stands in
-`signoff/pending`. The 29 samples that the kept setting measured read
-39.920 dB to 40.058 dB against 39.8 dB to 40.2 dB, and the values of the
-voided runs, which ngspice still printed, lie in the same range.
+With the held levels, the 30 samples read 39.9196 dB to 40.0581 dB against
+39.8 dB to 40.2 dB, and the 29 that the DC sweep measured agree with their
+sweep values within 0.0001 dB (`signoff sim signoff/chopamp.toml fullscale
+--corner ss_cold --schematic --samples 30` on six cores, 375 s of thread
+time in all). Sample 14 reads 39.9665 dB.

@@ -72,7 +72,9 @@ corner's high resistors and capacitors, 28 of the 30 full-scale samples read
 (`signoff sim signoff/chopamp.toml fullscale --corner ss_cold --samples 30`
 on six cores, 279 s): sample 14 read 39.9665 dB, and samples 15 and 28 were
 refused in the false state, where the point with nominal ones leaves only
-sample 14 refused. So the fullscale file keeps the nominal point.
+sample 14 refused. So the fullscale file keeps the nominal point. These
+runs took the levels in the DC sweep that the bench used then; the bench
+now holds them in a transient (`doc/chopped.md`).
 
 ## Start points and guard
 
