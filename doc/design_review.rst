@@ -749,6 +749,40 @@ and from the helpers' probes of the static benches (issue 16).
      - Row ``fullscale_gain`` on the schematic; the settling refusal just
        past and inside 1 mV at each level in ``tests/test_fullscale_bench.py``.
 
+Review of the full-scale bench change
+=====================================
+
+The held-level transient of F17 was read by a reviewer with no part in it,
+who ran its 30 samples at ss_cold and copies of samples 14 and 22 by hand
+(longer holds, a smaller step, no inner-net start, the demodulator swapped
+in either or both phases). The held levels matched the DC solution wherever
+it converged, and the swapped demodulator on the transistor netlist ran to
+a rail and was refused for a negative gain in every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - V1
+     - The zero level is read at the operating point at t = 0, which no
+       guard checks. If Newton, gmin and source stepping all fail, ngspice
+       falls back to a short transient and takes its end as the operating
+       point, with only a note. Forced in a copy of sample 22
+       (``optran 0 0 0 100n 10u 0`` before phase 2), the zero level read
+       4.625 mV against 5.504 mV, and fullscale_db read 39.913 dB against
+       39.9196 dB with every guard passing (39.8879 dB with a 2 us
+       fallback). No sample of the 30 took the fallback, but the phase-1
+       operating point of every sample needed true gmin stepping.
+     - low
+     - Hold 0 V for about 30 us, read the zero level at the end of that
+       hold, and add its last 10 us to the settling guard.
+     - Not built yet (``pirto:case:fullscale_zero_hold``, pending).
+
 Review of the layout plan and runs of the opamp
 ===============================================
 
