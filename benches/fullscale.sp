@@ -7,10 +7,10 @@ VDD VDD 0 {vdd}
 VCM VCM 0 {vdd/2}
 IBIAS VDD IBIAS 10u
 
-* input levels at steps 0, 1 and 2 of VSTEP, each held for 60 us after a 5 us ramp
+* input levels at steps 0, 1 and 2 of VSTEP, 0 held for 30 us, the others for 60 us after a 5 us ramp
 .param level_neg=-11.6m
 .param level_pos=22.2m
-VSTEP STEP 0 pwl(0 0 5u 0 10u 1 70u 1 75u 2 135u 2)
+VSTEP STEP 0 pwl(0 0 30u 0 35u 1 95u 1 100u 2 160u 2)
 BIN VIN 0 V = pwl(v(STEP), 0, 0, 1, {level_neg}, 2, {level_pos})
 
 * differential input about VCM
@@ -60,7 +60,7 @@ foreach phase 1 2
   end
 
   * input at 0, then each level in turn
-  tran 0.5u 136u 0 5u
+  tran 0.5u 161u 0 5u
 
   * output and summing nodes outside the rails, over the record
   let high = v(vdd)[0]
@@ -80,23 +80,26 @@ foreach phase 1 2
   let drift_mv = 1000 * vecmax(abs((v(voutp) + v(voutm)) / 2 - v(vcm)))
   let {$results}.drift[$phase - 1] = drift_mv
 
-  * input and output at the start and at the end of each hold, and 10 us before
+  * Read every level at the end of its hold, and 10 us before it. The zero
+  * level is held too, because an operating point that ngspice found only by
+  * its transient fallback can be unsettled at t = 0.
   let input = v(vinp) - v(vinm)
   let output = v(voutp) - v(voutm)
-  meas tran vin_zero find input at=0
-  meas tran vin_neg find input at=70u
-  meas tran vin_pos find input at=135u
-  meas tran vout_zero_start find output at=0
-  meas tran vout_neg_early find output at=60u
-  meas tran vout_neg_end find output at=70u
-  meas tran vout_pos_early find output at=125u
-  meas tran vout_pos_end find output at=135u
+  meas tran vin_zero find input at=30u
+  meas tran vin_neg find input at=95u
+  meas tran vin_pos find input at=160u
+  meas tran vout_zero_early find output at=20u
+  meas tran vout_zero_end find output at=30u
+  meas tran vout_neg_early find output at=85u
+  meas tran vout_neg_end find output at=95u
+  meas tran vout_pos_early find output at=150u
+  meas tran vout_pos_end find output at=160u
   let vin = vector(3) * 0
   let vin[0] = vin_zero
   let vin[1] = vin_neg
   let vin[2] = vin_pos
   let vout = vector(3) * 0
-  let vout[0] = vout_zero_start
+  let vout[0] = vout_zero_end
   let vout[1] = vout_neg_end
   let vout[2] = vout_pos_end
 
@@ -108,9 +111,10 @@ foreach phase 1 2
   end
 
   * output drift over the last 10 us of each level
-  let moved = vector(2) * 0
-  let moved[0] = abs(vout_neg_end - vout_neg_early)
-  let moved[1] = abs(vout_pos_end - vout_pos_early)
+  let moved = vector(3) * 0
+  let moved[0] = abs(vout_zero_end - vout_zero_early)
+  let moved[1] = abs(vout_neg_end - vout_neg_early)
+  let moved[2] = abs(vout_pos_end - vout_pos_early)
   let moved_uv = 1e6 * vecmax(moved)
   let {$results}.settle[$phase - 1] = moved_uv
   let settled = moved_uv le 1000

@@ -738,16 +738,18 @@ and from the helpers' probes of the static benches (issue 16).
        39.80 dB where the sweep reads 40.02 dB.
      - medium
      - Each phase is one transient from its operating point at 0 V. The
-       input is ramped in 5 us to each level and held for 60 us, and the
-       levels are read at the end of the holds. A phase whose output moves
-       more than 1 mV over the last 10 us of a hold is refused. The 30
+       input is held at 0 V for 30 us, then ramped in 5 us to each level and
+       held for 60 us, and every level is read at the end of its hold. A
+       phase whose output moves more than 1 mV over the last 10 us of a hold
+       is refused. The 30
        samples all read, 39.9196 dB to 40.0581 dB, the 29 that the sweep
        measured within 0.0001 dB of their sweep values, and the output moved
-       25 uV to 44 uV over the last 10 us. A sample takes 10 s to 18 s of one
+       25 uV to 45 uV over the last 10 us. A sample takes 13 s to 22 s of one
        thread (``signoff sim ... fullscale --corner ss_cold --samples 30``
-       on six cores).
+       with six runs side by side).
      - Row ``fullscale_gain`` on the schematic; the settling refusal just
-       past and inside 1 mV at each level in ``tests/test_fullscale_bench.py``.
+       past and inside 1 mV at each of the three levels in
+       ``tests/test_fullscale_bench.py``.
 
 Review of the full-scale bench change
 =====================================
@@ -781,7 +783,12 @@ a rail and was refused for a negative gain in every case.
      - low
      - Hold 0 V for about 30 us, read the zero level at the end of that
        hold, and add its last 10 us to the settling guard.
-     - Not built yet (``pirto:case:fullscale_zero_hold``, pending).
+     - Built: the zero level is held for 30 us and read at its end, inside
+       the settling guard. The same copy of sample 22 with the fallback
+       forced (10 us and 2 us) then reads 39.9196 dB, as without it, and
+       settle_uv 28 and 45. The settling cases of the zero level in
+       ``tests/test_fullscale_bench.py`` (900 uV and 1100 uV in 10 us) read
+       900.005 and 1100.01, and the second is refused.
 
 Review of the layout plan and runs of the opamp
 ===============================================

@@ -13,10 +13,9 @@ from tests.bench_decks import LIBRARY, ROOT, BenchError, assemble, run_deck, sta
 from tests.bench_decks import planted_bench as shared_planted_bench
 
 LINEAR_RFB = ROOT / "tests/cases/noise_linear_rfb.sp"
-# VSTEP holds 0 until 5 us, step 1 from 10 us to 70 us and step 2 from 75 us to 135 us
-NEG_HOLD = "10u 1 70u 1"
-POS_HOLD = "75u 2 135u 2"
-HOLD_US = 60.0
+# VSTEP holds 0 until 30 us, step 1 from 35 us to 95 us and step 2 from 100 us to 160 us
+HOLDS = {"zero": "0 0 30u 0", "neg": "35u 1 95u 1", "pos": "100u 2 160u 2"}
+HOLD_US = {"zero": 30.0, "neg": 60.0, "pos": 60.0}
 WINDOW_US = 10.0
 SETTLE_LIMIT_UV = 1000.0
 SETTLE_STEP_UV = 100.0
@@ -166,11 +165,16 @@ def bent_network(pos_per_v, neg_per_v):
 def drifting_bench(level, drift_uv, gain):
     # Deliberate test bug: the input keeps moving through the hold of one
     # level, at a rate that moves the output by drift_uv in WINDOW_US.
-    span_v = LEVELS_V["neg"] if level == "neg" else LEVELS_V["pos"] - LEVELS_V["neg"]
-    steps = drift_uv * 1e-6 / gain / abs(span_v) * HOLD_US / WINDOW_US
-    hold = NEG_HOLD if level == "neg" else POS_HOLD
-    start, end = hold.rsplit(" ", 1)
-    return planted_bench([(hold, f"{start} {float(end) - steps:.9g}")],
+    # The zero level ramps into 0 V from below step 0, so its reading stays at 0 V.
+    span_v = LEVELS_V["pos"] - LEVELS_V["neg"] if level == "pos" else LEVELS_V["neg"]
+    steps = drift_uv * 1e-6 / gain / abs(span_v) * HOLD_US[level] / WINDOW_US
+    hold = HOLDS[level]
+    start_time, start_step, end_time, end_step = hold.split()
+    if level == "zero":
+        drifted = f"{start_time} {-steps:.9g} {end_time} {end_step}"
+    else:
+        drifted = f"{start_time} {start_step} {end_time} {float(end_step) - steps:.9g}"
+    return planted_bench([(hold, drifted)],
                          f"input drifts through the {level} level, {drift_uv:g} uV of output in {WINDOW_US:g} us")
 
 
@@ -215,9 +219,9 @@ def build_cases():
         "flipped": Case("stage-1 sign flipped in phase 2", flipped_ota()),
         "positive_network": Case("R2 to the same-side output", text, positive_network()),
         "missing_level": Case("record without its last level", text, text=planted_bench(
-            [(POS_HOLD, "75u 1 135u 1")], "input stays at the -11.6 mV level")),
+            [(HOLDS["pos"], "100u 1 160u 1")], "input stays at the -11.6 mV level")),
     }
-    for level in LEVELS_V:
+    for level in HOLDS:
         for label, sign in (("inside", -1), ("past", 1)):
             drift_uv = SETTLE_LIMIT_UV + sign * SETTLE_STEP_UV
             cases[f"settle_{level}_{label}"] = Case(f"output drifting {drift_uv:g} uV at the {level} level", text,
@@ -400,10 +404,10 @@ def test_settled_levels(runs):
         assert value < SETTLE_LIMIT_UV / 10, f"{name}: settle_uv = {value}, limit {SETTLE_LIMIT_UV:g}"
 
 
-@pytest.mark.parametrize("level", tuple(LEVELS_V))
+@pytest.mark.parametrize("level", tuple(HOLDS))
 @pytest.mark.parametrize("label, prints", [("inside", True), ("past", False)])
 def test_settle_guard(runs, level, label, prints):
-    # one level drifts and the other is settled, so the larger must be the drifting one
+    # one level drifts and the others are settled, so the largest must be the drifting one
     name = f"settle_{level}_{label}"
     run = runs[name]
     drift_uv = SETTLE_LIMIT_UV + (1 if label == "past" else -1) * SETTLE_STEP_UV

@@ -108,18 +108,21 @@ the kick was left at the 0 V level there and the gain read 39.799 dB.
 
 The static `fullscale` bench bounds the ripple envelope of the chopped output
 at ss_cold (design review R26). With HOLD high and the clock stopped, each
-phase is one transient from its operating point at 0 V. The input is ramped
-in 5 us to -11.6 mV and held until 70 us, then ramped to +22.2 mV and held
-until 135 us, and the output is read at 0, 70 us and 135 us. The incremental
+phase is one transient from its operating point at 0 V. The input is held
+at 0 V until 30 us, ramped in 5 us to -11.6 mV and held until 95 us, then
+ramped to +22.2 mV and held until 160 us, and the output is read at 30 us,
+95 us and 160 us. The incremental
 gains against the 0 V reading give `fullscale_db`, the one farthest from
 40 dB over both phases and both levels.
 
 Besides the rail, common-mode and sign guards of the static benches, the
 bench refuses a phase whose output moved more than 1 mV over the last 10 us
-of either hold (`settle_uv`, the larger over both phases), and one whose
-record does not hold the three levels in order. The closed loop settles with
+of any hold (`settle_uv`, the largest over both phases), and one whose
+record does not hold the three levels in order. The zero level is held as
+well, because an operating point that ngspice finds only by its transient
+fallback can be unsettled at t = 0 (design review V1). The closed loop settles with
 a time constant of about 5 us at ss_cold, and the 30 samples moved 25 uV to
-44 uV over those 10 us.
+45 uV over those 10 us.
 
 The levels were first taken in one DC sweep per phase. At ss_cold with
 mismatch, Newton stopped at every level away from 0 on a singular matrix at
@@ -139,10 +142,12 @@ directly. The convergence aids themselves failed in a few samples:
 | `noopiter itl2=20` | 1 (14), phase 2 in the false state, refused | 18 to 22 |
 | ngspice's transient operating point at each level (`optran 1 0 0 100n 50u 0`), samples 1 and 14 only | none | 0.6 a sample |
 | the same with a 30 us or 20 us run | sample 1 in the false state (30 us), 39.80 dB against 40.02 dB (20 us) | |
-| held levels in one transient per phase, kept | none | 6.2 |
+| held levels in one transient per phase, kept | none | 7.9 |
 
 With the held levels, the 30 samples read 39.9196 dB to 40.0581 dB against
 39.8 dB to 40.2 dB, and the 29 that the DC sweep measured agree with their
 sweep values within 0.0001 dB (`signoff sim signoff/chopamp.toml fullscale
 --corner ss_cold --schematic --samples 30` on six cores, 375 s of thread
-time in all). Sample 14 reads 39.9665 dB.
+time in all, with the zero level read at t = 0; 476 s with the 30 us hold
+at 0 V, which reads the same values within 0.0001 dB). Sample 14 reads
+39.9665 dB.
