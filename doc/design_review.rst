@@ -1061,8 +1061,8 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        (F17, in place of the DC sweep, which fell back to gmin stepping at
        every level), the gain bench ends at 63.6 us once a latched loop has shown it, and
        the per-bench times on two cores are in ``doc/budget.md``. The CI run
-       of the commit that gave the opamp benches per-corner start points
-       took 44 min 14 s on two cores, the sign-off 37 min 41 s of it
+       of the commit that held the full-scale levels in a transient took
+       37 min 4 s on two cores, the sign-off 30 min 58 s of it
        (``doc/budget.md``).
    * - R30
      - With the swapped-demodulator fault, each static phase has positive
