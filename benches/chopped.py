@@ -28,6 +28,9 @@ SETTLE_DIFFERENTIAL_V = 0.01
 # at tt), in the settled state too, so the band applies to a 1 us mean.
 COMMON_WINDOW_S = 1e-6
 FINAL_LIMIT_V = 0.1
+# each run powers the divider up in one phase, set by HOLD and PHASE during the ramp
+POWER_UP_PHASES = {"phase1": 1, "phase2": 2}
+POWER_UP_TOLERANCE = 0.1
 
 
 class Refused(Exception):
@@ -312,6 +315,31 @@ def startup(record, ramp_s, hold_periods):
             "edge_error_pct": 100 * edge_error}
 
 
+def check_power_up(record, phase, ramp_s):
+    """The phase lines at the end of the ramp stand in the power-up phase that the run selected"""
+    first = phase == 1
+    wanted = {"ph1": first, "ph1b": not first, "ph2": not first, "ph2b": first}
+    vdd = interpolate(record.time_s, record["vdd"], ramp_s)
+    for line, high in wanted.items():
+        level = interpolate(record.time_s, record[line], ramp_s)
+        if abs(level - (vdd if high else 0.0)) > POWER_UP_TOLERANCE * vdd:
+            raise Refused(f"{line} is {level:.3f} V at {ramp_s * 1e6:.3f} us with VDD at {vdd:.3f} V, so the "
+                          f"divider did not power up in phase {phase}")
+
+
+def startups(records, ramp_s, hold_periods):
+    """Start-up from each power-up phase of the divider; settle_us is the later one"""
+    if sorted(records) != list(POWER_UP_PHASES):
+        raise Refused(f"records {', '.join(sorted(records))} given, the start-up needs one for each of "
+                      f"{', '.join(POWER_UP_PHASES)}")
+    figures = {}
+    for label, phase in POWER_UP_PHASES.items():
+        check_power_up(records[label], phase, ramp_s)
+        figures.update({f"{name}_{label}": value
+                        for name, value in startup(records[label], ramp_s, hold_periods).items()})
+    return {"settle_us": max(figures[f"settle_us_{label}"] for label in POWER_UP_PHASES), **figures}
+
+
 def trailing_mean(time_s, values, window_s):
     """Mean of values over the window_s before each point, trapezoidal; from the start where the record is shorter"""
     area = [0.0]
@@ -377,13 +405,15 @@ def duties(records, release_s):
     return figures
 
 
-BENCHES = {"offset": offset, "gain": gain, "startup": startup}
+BENCHES = {"offset": offset, "gain": gain}
 
 
 def main(argv):
-    if len(argv) < 3 or argv[1] not in (*BENCHES, "duty"):
-        print(f"usage: chopped.py {'|'.join(BENCHES)} RECORD [ARGUMENT ...], or chopped.py duty RECORD ... RELEASE_S",
-              file=sys.stderr)
+    # least word count after the bench name: one record and the numbers after it
+    least = {"duty": 2, "startup": 3}
+    if len(argv) < 3 or argv[1] not in (*BENCHES, *least) or len(argv) - 2 < least.get(argv[1], 1):
+        print(f"usage: chopped.py {'|'.join(BENCHES)} RECORD [ARGUMENT ...], chopped.py duty RECORD ... RELEASE_S, "
+              "or chopped.py startup RECORD ... RAMP_S HOLD_PERIODS", file=sys.stderr)
         return 2
     bench, *words = argv[1:]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -392,6 +422,10 @@ def main(argv):
             *names, release = words
             records = {Path(name).stem.removeprefix("duty"): read_record(folder / name) for name in names}
             figures = duties(records, float(release))
+        elif bench == "startup":
+            *names, ramp, periods = words
+            records = {Path(name).stem.removeprefix("startup_"): read_record(folder / name) for name in names}
+            figures = startups(records, float(ramp), float(periods))
         else:
             name, *arguments = words
             figures = BENCHES[bench](read_record(folder / name), *(float(argument) for argument in arguments))

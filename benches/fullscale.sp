@@ -7,10 +7,14 @@ VDD VDD 0 {vdd}
 VCM VCM 0 {vdd/2}
 IBIAS VDD IBIAS 10u
 
-* input levels at steps 0, 1 and 2 of VSTEP, 0 held for 30 us, the others for 60 us after a 5 us ramp
+* Input levels in one transient, phase 1 from 0 us and phase 2 from 165 us.
+* Phase 1 holds 0 V for 30 us from its operating point, then -11.6 mV and
+* +22.2 mV for 60 us each after a 5 us ramp. The input returns to 0 V over
+* the 5 us before PHASE rises at 165 us, and phase 2 holds every level for
+* 60 us, because its zero level settles from the +22.2 mV level of phase 1.
 .param level_neg=-11.6m
 .param level_pos=22.2m
-VSTEP STEP 0 pwl(0 0 30u 0 35u 1 95u 1 100u 2 160u 2)
+VSTEP STEP 0 pwl(0 0 30u 0 35u 1 95u 1 100u 2 160u 2 165u 0 225u 0 230u 1 290u 1 295u 2 355u 2)
 BIN VIN 0 V = pwl(v(STEP), 0, 0, 1, {level_neg}, 2, {level_pos})
 
 * differential input about VCM
@@ -21,15 +25,18 @@ EINM VINM VCM VIN 0 -0.5
 CLP VOUTP 0 10p
 CLM VOUTM 0 10p
 
-* divider held, PHASE at 0 V until the gain of EPHASE is set to 1
+* divider held, PHASE low for phase 1 and high for phase 2
 VCLK CLK 0 0
 VHOLD HOLD 0 {vdd}
-EPHASE PHASE 0 VDD 0 0
+VPHASE PHASE 0 pwl(0 0 165u 0 165.005u {vdd})
 
-* Start the operating point of each phase with the inner nets at the ss_cold
-* solution, where the row runs, and the outputs and summing nodes at VCM. From
-* zero, Newton steps can carry an xhigh_po unit into the false state of its
-* voltage-dependent body, with negative resistance.
+* Start the operating point with every inner net at the ss_cold solution in
+* phase 1, the clock path included, and the outputs and summing nodes at VCM.
+* From zero, Newton steps can carry an xhigh_po unit into the false state of
+* its voltage-dependent body, with negative resistance. Without the clock path
+* the held latches left Newton without a solution in every sample, and the
+* dynamic gmin stepping that followed overflowed the body expression of an
+* xhigh_po unit in some samples, an ngspice error that voids the run.
 .include $ROOT/build/nodeset/chopamp_ss_cold.ns
 .nodeset v(VOUTP)={vdd/2} v(VOUTM)={vdd/2} v(xdut.SUMP)={vdd/2} v(xdut.SUMM)={vdd/2}
 
@@ -37,9 +44,19 @@ EPHASE PHASE 0 VDD 0 0
 * ss_cold with mismatch Newton fails at every level away from 0 on a singular
 * xhigh_po body node, and the gmin and source stepping that follow overflow
 * the body expression or end in its false state in some samples. The
-* transient reaches each level in small steps from the operating point at 0.
+* transient reaches each level in small steps from the operating point at 0,
+* and phase 2 from the end of phase 1, because a start point serves one phase
+* only.
+
+* Gear integration, because the trapezoidal rule leaves a stiff node ringing
+* from point to point after the phase switch, which a held level never damps:
+* 216 uV on the stand-in's output at the phase-2 zero level.
+.option method=gear
 
 .control
+tran 0.5u 355u 0 5u
+set record = $curplot
+
 * results of both phases, slot 2 * (phase - 1) + level - 1
 setplot new
 set results = $curplot
@@ -52,48 +69,60 @@ let excess = vector(2) * 0
 let rail = vector(2) * 0
 let rail_ok = vector(2) * 0
 let settle = vector(2) * 0
+setplot $record
+
+* Times of each phase. The rail guard covers the whole phase. The output
+* common mode and the phase lines are judged from 5 us after PHASE switches
+* the choppers, whose edges kick the common mode by about 25 mV and leave
+* the phase lines a few mV off their rails for a few us.
+set phase_start = ( 0 165u )
+set phase_stop = ( 165u 355u )
+set steady_start = ( 0 170u )
+set zero_end = ( 30u 225u )
+set neg_end = ( 95u 290u )
+set pos_end = ( 160u 355u )
+set zero_early = ( 20u 215u )
+set neg_early = ( 85u 280u )
+set pos_early = ( 150u 345u )
+
+let high = v(vdd)[0]
+let input = v(vinp) - v(vinm)
+let output = v(voutp) - v(voutm)
 
 foreach phase 1 2
-  * select the phase
-  if $phase = 2
-    alter ephase gain = 1
-  end
+  let window = (time ge $phase_start[$phase]) * (time le $phase_stop[$phase])
+  let steady = (time ge $steady_start[$phase]) * (time le $phase_stop[$phase])
 
-  * input at 0, then each level in turn
-  tran 0.5u 161u 0 5u
-
-  * output and summing nodes outside the rails, over the record
-  let high = v(vdd)[0]
+  * output and summing nodes outside the rails, over the phase
   let outside = vector(8) * 0
-  let outside[0] = vecmax(v(voutp)) - high
-  let outside[1] = -vecmin(v(voutp))
-  let outside[2] = vecmax(v(voutm)) - high
-  let outside[3] = -vecmin(v(voutm))
-  let outside[4] = vecmax(v(xdut.sump)) - high
-  let outside[5] = -vecmin(v(xdut.sump))
-  let outside[6] = vecmax(v(xdut.summ)) - high
-  let outside[7] = -vecmin(v(xdut.summ))
+  let outside[0] = vecmax((v(voutp) - high) * window)
+  let outside[1] = vecmax(-v(voutp) * window)
+  let outside[2] = vecmax((v(voutm) - high) * window)
+  let outside[3] = vecmax(-v(voutm) * window)
+  let outside[4] = vecmax((v(xdut.sump) - high) * window)
+  let outside[5] = vecmax(-v(xdut.sump) * window)
+  let outside[6] = vecmax((v(xdut.summ) - high) * window)
+  let outside[7] = vecmax(-v(xdut.summ) * window)
   let excess_mv = 1000 * vecmax(outside)
   let {$results}.excess[$phase - 1] = excess_mv
 
-  * output common mode against VCM, over the record
-  let drift_mv = 1000 * vecmax(abs((v(voutp) + v(voutm)) / 2 - v(vcm)))
+  * output common mode against VCM, over the settled phase
+  let drift_mv = 1000 * vecmax(abs((v(voutp) + v(voutm)) / 2 - v(vcm)) * steady)
   let {$results}.drift[$phase - 1] = drift_mv
 
   * Read every level at the end of its hold, and 10 us before it. The zero
   * level is held too, because an operating point that ngspice found only by
-  * its transient fallback can be unsettled at t = 0.
-  let input = v(vinp) - v(vinm)
-  let output = v(voutp) - v(voutm)
-  meas tran vin_zero find input at=30u
-  meas tran vin_neg find input at=95u
-  meas tran vin_pos find input at=160u
-  meas tran vout_zero_early find output at=20u
-  meas tran vout_zero_end find output at=30u
-  meas tran vout_neg_early find output at=85u
-  meas tran vout_neg_end find output at=95u
-  meas tran vout_pos_early find output at=150u
-  meas tran vout_pos_end find output at=160u
+  * its transient fallback can be unsettled at t = 0, and phase 2 starts from
+  * the end of phase 1.
+  meas tran vin_zero find input at=$zero_end[$phase]
+  meas tran vin_neg find input at=$neg_end[$phase]
+  meas tran vin_pos find input at=$pos_end[$phase]
+  meas tran vout_zero_early find output at=$zero_early[$phase]
+  meas tran vout_zero_end find output at=$zero_end[$phase]
+  meas tran vout_neg_early find output at=$neg_early[$phase]
+  meas tran vout_neg_end find output at=$neg_end[$phase]
+  meas tran vout_pos_early find output at=$pos_early[$phase]
+  meas tran vout_pos_end find output at=$pos_end[$phase]
   let vin = vector(3) * 0
   let vin[0] = vin_zero
   let vin[1] = vin_neg
@@ -155,7 +184,7 @@ foreach phase 1 2
     end
   end
 
-  * phase lines against their rails, over the record
+  * phase lines against their rails, over the settled phase
   let first = 2 - $phase
   let second = $phase - 1
   let ph1 = v(xdut.xota.ph1)
@@ -163,16 +192,16 @@ foreach phase 1 2
   let ph2 = v(xdut.xota.ph2)
   let ph2b = v(xdut.xota.ph2b)
   let distance = vector(4) * 0
-  let distance[0] = vecmax(abs(ph1 - high * first))
-  let distance[1] = vecmax(abs(ph1b - high * second))
-  let distance[2] = vecmax(abs(ph2 - high * second))
-  let distance[3] = vecmax(abs(ph2b - high * first))
+  let distance[0] = vecmax(abs(ph1 - high * first) * steady)
+  let distance[1] = vecmax(abs(ph1b - high * second) * steady)
+  let distance[2] = vecmax(abs(ph2 - high * second) * steady)
+  let distance[3] = vecmax(abs(ph2b - high * first) * steady)
   let {$results}.rail[$phase - 1] = 1000 * vecmax(distance)
   let {$results}.rail_ok[$phase - 1] = vecmin(distance lt 1e300)
-  let ph1_zero = ph1[0]
-  let ph1b_zero = ph1b[0]
-  let ph2_zero = ph2[0]
-  let ph2b_zero = ph2b[0]
+  meas tran ph1_zero find ph1 at=$zero_end[$phase]
+  meas tran ph1b_zero find ph1b at=$zero_end[$phase]
+  meas tran ph2_zero find ph2 at=$zero_end[$phase]
+  meas tran ph2b_zero find ph2b at=$zero_end[$phase]
   echo "ph1_phase{$phase}_v = $&ph1_zero"
   echo "ph1b_phase{$phase}_v = $&ph1b_zero"
   echo "ph2_phase{$phase}_v = $&ph2_zero"

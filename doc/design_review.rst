@@ -1083,6 +1083,97 @@ and 2.647 V with its common mode within 7.7 mV of VCM.
        inverted as a listed miss, and still refuses a true negative gain
        (R2 returned to the same-side output).
 
+Findings on electrically identical netlists
+==========================================
+
+R36 comes from a random draw of netlist faults on ``chopamp_ota`` (eight
+faults, a whole ``signoff run --only spec`` each), in the review of the
+chopped design. F18 to F21 came from the start-up, full-scale, offset and
+gain benches run on three copies of the built netlists that change no
+circuit (``tests/cases/identical/copies.py``; ``doc/operating_point.md``
+gives every run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R36
+     - A copy of ``chopamp_ota`` with drain and source of XMCPD (the
+       p-cascode bias diode) exchanged, every static figure unchanged: the
+       start-up at ss_cold was refused at a 200 ns step (voutp 2.076 V at
+       3.114 us with VDD at 0.934 V), and full-scale sample 10 at ss_cold
+       stopped in gmin stepping with an overflow of the xhigh_po body
+       expression. One Cm1 unit removed and one sense unit shorted gave the
+       same refusals at ss_cold and sf_cold.
+     - high
+     - Every bench that runs on an extraction is first shown to give the
+       same figures on electrically identical copies of the netlist. The
+       remedy is the bench's (F18 to F20), never a wider guard or a dropped
+       sample.
+     - ``tests/test_identical_copies.py`` in ``make unit`` (start-up at
+       ss_cold on the XMCPD copy, both power-up phases within 1 % of the
+       built netlist); the full-scale run with 30 samples on each of three
+       copies outside CI, all within 0.00001 dB of the built netlist.
+   * - F18
+     - The divider powers up in a state that the supply ramp leaves open,
+       and the netlist's form decided it. On the XMCPD copy the start-up
+       read 9.826 us at sf_cold against 10.017 us, because the copy powered
+       up in the other phase.
+     - medium
+     - The start-up bench holds HOLD high with PHASE set until 12 us, after
+       the ramp and before the first CLK rise that the logic sees, and runs
+       once from each phase; ``settle_us`` is the later. The post script
+       refuses a run whose phase lines at the end of the ramp are not in
+       the selected state.
+     - The power-up cases in ``tests/test_chopped.py`` (wrong phase, a
+       line 9 % and 11 % of VDD off its rail, a missing record, the later
+       phase picked in both orders); row ``startup`` on the schematic.
+   * - F19
+     - At a 200 ns, 100 ns or 50 ns step, the start-up left the true path
+       in two or three of 28 corner runs (the built netlist and its three
+       copies at seven corners). In the first false point the inner nodes of the 16 R2 units
+       next to each output sat at -1.5 kV and +1.5 kV in turn, where the
+       xhigh_po body resistance is negative, and the step control accepted
+       it, because its tolerance grows with the capacitor currents of the
+       jump itself.
+     - high
+     - A 20 ns maximum step in the start-up bench, whose runs are 80 us
+       and 66 us long. No run of the four netlists at the seven corners
+       left the true path.
+     - The start-up runs of ``doc/operating_point.md``;
+       ``tests/test_identical_copies.py``.
+   * - F20
+     - The full-scale bench started its operating point without the clock
+       path, whose held latches Newton could not solve from 0 V. Every
+       sample fell back to dynamic gmin stepping in phase 1, which
+       overflowed the xhigh_po body expression in sample 10 of the XMCPD
+       copy and in samples 2 and 7 of the cascode copy (with itl1 of 1000).
+     - high
+     - The ss_cold start file holds the clock path in phase 1, and phase 2
+       is reached in the same transient by switching PHASE, with a 60 us
+       hold at 0 V. Phase 1 solves directly in every sample, and a sample
+       takes about 6 s of one thread instead of about 16 s.
+     - Row ``fullscale_gain`` on the schematic; the start-file test in
+       ``tests/test_nodeset.py``; the full-scale runs on the three copies.
+   * - F21
+     - Two figures are not stable on identical netlists. The start-up at
+       ss_cold reads 11.383 us on the split copy and 11.572 us on the
+       built netlist, because the 1 us mean of the common-mode error peaks
+       at the 20 mV band edge (19.90 mV and 20.01 mV). On the XMCPD copy the
+       offset of sf_cold sample 3 moves by 0.12 uV and gain_lin by up to
+       0.011 %, and gain sample 1 at sf_cold starts in the false state on
+       the built netlist only.
+     - low
+     - None yet: each is far inside its row's limit, and the false start at
+       sf_cold is the loss that start points of each corner are to mend.
+     - ``pirto:case:identical_startup_ss_cold`` and
+       ``pirto:case:identical_offset_gain`` (pending).
+
 Adding an entry
 ===============
 

@@ -37,8 +37,8 @@ EDGE_WINDOW_S = 0.01 * PERIOD_S
 OFFSET_STOP_S = 64e-6
 GAIN_STOP_S = 338.7e-6
 STARTUP_STOP_S = 150e-6
-# the length of benches/startup.sp, three whole ph1 periods after the ramp
-SHORT_STARTUP_STOP_S = 90e-6
+# the length of benches/startup.sp, two whole ph1 periods after 26 us
+SHORT_STARTUP_STOP_S = 80e-6
 DUTY_STOP_S = 64e-6
 RAMP_S = 10e-6
 HOLD_PERIODS = 2
@@ -243,6 +243,12 @@ def startup_synthetic(common_until_s, settle_until_s, final_v=FINAL_V, stop_s=ST
                      **changes)
 
 
+def phase1_startup_synthetic(common_until_s, settle_until_s, **changes):
+    """A start-up that powers up in phase 1: the CLK rise at 1 us, which the logic does not see, is left out"""
+    clock = rises(STARTUP_STOP_S, FIRST_RISE_S + CLK_PERIOD_S)
+    return startup_synthetic(common_until_s, settle_until_s, clock_rises=clock, **changes)
+
+
 def duty_synthetic(ph1_delay_s, ph2_delay_s, clk_high_s):
     clock = rises(DUTY_STOP_S)
     return Synthetic(DUTY_STOP_S, columns=PLAIN_COLUMNS, clk_high_s=clk_high_s, clock_rises=clock,
@@ -284,10 +290,11 @@ def deck_records(bench):
     records = {}
     for name, vectors in found:
         columns = tuple(vector.removeprefix("v(").removesuffix(")").split(".")[-1] for vector in vectors.split())
-        if "{$duty}" in name:
-            loop = re.search(r"^\s*foreach\s+duty\s+(.*)$", text, re.M)
-            assert loop, f"benches/{bench}.sp writes {name} outside a foreach over duty"
-            records.update({name.replace("{$duty}", label): columns for label in loop[1].split()})
+        looped = re.search(r"\{\$(\w+)\}", name)
+        if looped:
+            loop = re.search(rf"^\s*foreach\s+{looped[1]}\s+(.*)$", text, re.M)
+            assert loop, f"benches/{bench}.sp writes {name} outside a foreach over {looped[1]}"
+            records.update({name.replace(looped[0], label): columns for label in loop[1].split()})
         else:
             records[name] = columns
     return records
@@ -809,10 +816,11 @@ def test_startup_holds_two_whole_periods(tmp_path):
     last_rise_s = ph1_rises(clock)[-1]
     for line in ("ph1", "ph1b"):
         toggles[line] = [when - 1e-9 if abs(when - last_rise_s) < 1e-12 else when for when in toggles[line]]
-    synthetic = startup_synthetic(12.1e-6, 30e-6, stop_s=SHORT_STARTUP_STOP_S, clock_rises=clock, toggles=toggles)
+    # the differential output settles before the first ph1 rise, so the mean before it is the last one out
+    synthetic = startup_synthetic(12.1e-6, 13e-6, stop_s=SHORT_STARTUP_STOP_S, clock_rises=clock, toggles=toggles)
     figures = chopped.startup(synthetic.record(tmp_path), RAMP_S, HOLD_PERIODS)
     show(figures)
-    assert figures["settle_us"] == pytest.approx(1e6 * ph1_rises(clock)[1], abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(1e6 * ph1_rises(clock)[0], abs=1e-6)
 
 
 # duty
@@ -880,13 +888,15 @@ def test_main_prints_figures(tmp_path):
 
 def test_main_gain_and_startup(tmp_path):
     gain_synthetic(gain_outputs((100.05, 99.0, 100.2))).write(tmp_path, "gain.txt")
-    startup_synthetic(12.1e-6, 30e-6).write(tmp_path, "startup.txt")
+    phase1_startup_synthetic(12.1e-6, 30e-6).write(tmp_path, "startup_phase1.txt")
+    startup_synthetic(12.1e-6, 55e-6).write(tmp_path, "startup_phase2.txt")
     result = run_script(tmp_path, "gain", "gain.txt", "0.51e-6", "338.7e-6")
     assert result.returncode == 0
     assert figure_lines(result.stdout)["gain_lin"] == pytest.approx(100.05, rel=1e-6)
-    result = run_script(tmp_path, "startup", "startup.txt", "10e-6", "2")
+    result = run_script(tmp_path, "startup", "startup_phase1.txt", "startup_phase2.txt", "10e-6", "2")
     assert result.returncode == 0
-    assert "settle_us" in figure_lines(result.stdout)
+    figures = figure_lines(result.stdout)
+    assert figures["settle_us"] == figures["settle_us_phase2"] > figures["settle_us_phase1"]
 
 
 def test_main_duty(tmp_path):
@@ -910,7 +920,8 @@ def test_main_refusal_line(tmp_path, case):
     assert not any(FIGURE_LINE.match(line) for line in lines)
 
 
-@pytest.mark.parametrize("arguments", [["noise", "offset.txt", "0.51e-6"], ["offset"], []])
+@pytest.mark.parametrize("arguments", [["noise", "offset.txt", "0.51e-6"], ["offset"], [],
+                                       ["startup", "10e-6", "2"]])
 def test_main_usage(tmp_path, arguments):
     offset_synthetic().write(tmp_path, "offset.txt")
     result = run_script(tmp_path, *arguments)
@@ -925,3 +936,45 @@ def test_main_bad_arguments_fail(tmp_path, arguments):
     result = run_script(tmp_path, *arguments)
     assert result.returncode != 0
     assert not any(FIGURE_LINE.match(line) for line in result.stdout.splitlines())
+
+
+# start-up from both power-up phases
+
+@pytest.mark.parametrize("later", ["phase1", "phase2"])
+def test_startups_take_the_later_phase(tmp_path, later):
+    settle_s = {"phase1": 30e-6, "phase2": 30e-6, later: 55e-6}
+    records = {"phase1": phase1_startup_synthetic(12.1e-6, settle_s["phase1"]).record(tmp_path, "phase1.txt"),
+               "phase2": startup_synthetic(12.1e-6, settle_s["phase2"]).record(tmp_path, "phase2.txt")}
+    figures = chopped.startups(records, RAMP_S, HOLD_PERIODS)
+    show(figures)
+    earlier = "phase2" if later == "phase1" else "phase1"
+    assert figures["settle_us"] == figures[f"settle_us_{later}"] > figures[f"settle_us_{earlier}"]
+
+
+def test_startups_refuse_the_wrong_power_up_phase(tmp_path):
+    # the same phase-2 record under both labels
+    record = startup_synthetic(12.1e-6, 30e-6).record(tmp_path)
+    assert "did not power up in phase 1" in refused(chopped.startups, {"phase1": record, "phase2": record},
+                                                    RAMP_S, HOLD_PERIODS)
+
+
+@pytest.mark.parametrize("fraction, passes", [(0.09, True), (0.11, False)])
+def test_startups_power_up_level(tmp_path, fraction, passes):
+    # ph2 of the phase-1 run lifted off its low rail around the end of the ramp
+    synthetic = phase1_startup_synthetic(12.1e-6, 30e-6)
+    lift_v = fraction * VDD_V
+    synthetic.added["ph2"] = [[(RAMP_S - 0.5e-6, 0.0), (RAMP_S - 0.1e-6, lift_v), (RAMP_S + 0.1e-6, lift_v),
+                               (RAMP_S + 0.5e-6, 0.0)]]
+    records = {"phase1": synthetic.record(tmp_path, "phase1.txt"),
+               "phase2": startup_synthetic(12.1e-6, 30e-6).record(tmp_path, "phase2.txt")}
+    print(f"ph2 at {lift_v:.3f} V at the end of the ramp")
+    if passes:
+        show(chopped.startups(records, RAMP_S, HOLD_PERIODS))
+    else:
+        assert "ph2 is" in refused(chopped.startups, records, RAMP_S, HOLD_PERIODS)
+
+
+@pytest.mark.parametrize("labels", [("phase1",), ("phase2",), ("phase1", "phase2", "phase3")])
+def test_startups_need_one_record_per_phase(tmp_path, labels):
+    record = startup_synthetic(12.1e-6, 30e-6).record(tmp_path)
+    assert "needs one for each" in refused(chopped.startups, dict.fromkeys(labels, record), RAMP_S, HOLD_PERIODS)

@@ -9,13 +9,13 @@ import pytest
 
 from tests import test_benches as standin
 from tests import test_noise_bench as noise
-from tests.bench_decks import LIBRARY, ROOT, BenchError, assemble, run_deck, standin_bench
+from tests.bench_decks import LIBRARY, ROOT, BenchError, assemble, parse_figures, run_deck, standin_bench
 from tests.bench_decks import planted_bench as shared_planted_bench
 
 LINEAR_RFB = ROOT / "tests/cases/noise_linear_rfb.sp"
-# VSTEP holds 0 until 30 us, step 1 from 35 us to 95 us and step 2 from 100 us to 160 us
-HOLDS = {"zero": "0 0 30u 0", "neg": "35u 1 95u 1", "pos": "100u 2 160u 2"}
-HOLD_US = {"zero": 30.0, "neg": 60.0, "pos": 60.0}
+# the holds of VSTEP in phase 1 and in phase 2, which starts at 165 us
+HOLDS = {"zero": ("0 0 30u 0", "165u 0 225u 0"), "neg": ("35u 1 95u 1", "230u 1 290u 1"),
+         "pos": ("100u 2 160u 2", "295u 2 355u 2")}
 WINDOW_US = 10.0
 SETTLE_LIMIT_UV = 1000.0
 SETTLE_STEP_UV = 100.0
@@ -162,19 +162,22 @@ def bent_network(pos_per_v, neg_per_v):
                   f"R2 set by the output, {pos_per_v:g}/V above zero and {neg_per_v:g}/V below, for tests/test_fullscale_bench.py")
 
 
-def drifting_bench(level, drift_uv, gain):
-    # Deliberate test bug: the input keeps moving through the hold of one
-    # level, at a rate that moves the output by drift_uv in WINDOW_US.
+def drifted_hold(hold, level, drift_uv, gain):
     # The zero level ramps into 0 V from below step 0, so its reading stays at 0 V.
     span_v = LEVELS_V["pos"] - LEVELS_V["neg"] if level == "pos" else LEVELS_V["neg"]
-    steps = drift_uv * 1e-6 / gain / abs(span_v) * HOLD_US[level] / WINDOW_US
-    hold = HOLDS[level]
     start_time, start_step, end_time, end_step = hold.split()
+    hold_us = float(end_time.removesuffix("u")) - float(start_time.removesuffix("u"))
+    steps = drift_uv * 1e-6 / gain / abs(span_v) * hold_us / WINDOW_US
     if level == "zero":
-        drifted = f"{start_time} {-steps:.9g} {end_time} {end_step}"
-    else:
-        drifted = f"{start_time} {start_step} {end_time} {float(end_step) - steps:.9g}"
-    return planted_bench([(hold, drifted)],
+        return f"{start_time} {-steps:.9g} {end_time} {end_step}"
+    return f"{start_time} {start_step} {end_time} {float(end_step) - steps:.9g}"
+
+
+def drifting_bench(level, drift_uv, gain):
+    # Deliberate test bug: the input keeps moving through the hold of one
+    # level in both phases, at a rate that moves the output by drift_uv in
+    # WINDOW_US.
+    return planted_bench([(hold, drifted_hold(hold, level, drift_uv, gain)) for hold in HOLDS[level]],
                          f"input drifts through the {level} level, {drift_uv:g} uV of output in {WINDOW_US:g} us")
 
 
@@ -219,7 +222,7 @@ def build_cases():
         "flipped": Case("stage-1 sign flipped in phase 2", flipped_ota()),
         "positive_network": Case("R2 to the same-side output", text, positive_network()),
         "missing_level": Case("record without its last level", text, text=planted_bench(
-            [(HOLDS["pos"], "100u 1 160u 1")], "input stays at the -11.6 mV level")),
+            [(hold, hold.replace(" 2", " 1")) for hold in HOLDS["pos"]], "input stays at the -11.6 mV level")),
     }
     for level in HOLDS:
         for label, sign in (("inside", -1), ("past", 1)):
@@ -348,11 +351,35 @@ def check_negative_gain_refused(name, figures, log, negative_phases):
             assert any(line.startswith(f"{name_db} not printed") for line in lines), f"{name}: no line for {name_db}"
 
 
+@pytest.mark.xfail(strict=True, raises=BenchError, reason=(
+    "The stand-in has no rails. With both phases in one transient, the positive loop leaves its unstable "
+    "equilibrium at the phase switch without bound, and ngspice stops the transient (timestep too small), "
+    "so phase 2 and the refusal of fullscale_db for a negative gain are never reached."))
 def test_negative_gain_refused(runs):
     run = runs["positive_network"]
     for figure in GAIN_FIGURES:
         assert run.figures[figure] < 0, f"positive_network: {figure} = {run.figures[figure]}, not negative"
     check_negative_gain_refused("positive_network", run.figures, run.log, PHASES)
+
+
+def test_negative_gain_refused_in_phase_1(runs):
+    # The run is void, and phase 1 still shows the sign refusal.
+    with pytest.raises(BenchError) as stopped:
+        runs["positive_network"]
+    log = str(stopped.value)
+    figures = parse_figures(log)
+    lines = refusals(log)
+    for line in lines:
+        print(f"positive_network: {line}")
+    assert "Timestep too small" in log
+    assert "fullscale_db" not in figures
+    for level in LEVELS_V:
+        name = f"gain_phase1_{level}"
+        print(f"{name} = {figures.get(name)}")
+        assert figures[name] < 0, f"positive_network: {name} = {figures[name]}, not negative"
+        assert f"{name}_db" not in figures
+        assert any(line.startswith(f"{name}_db not printed: the incremental gain is zero or negative")
+                   for line in lines)
 
 
 @pytest.mark.xfail(strict=True, reason=(

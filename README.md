@@ -108,13 +108,19 @@ The amplifier benches start from the operating points that `pirto nodeset`
 writes to `build/nodeset` in `make build`: the benches of chopamp_ota start
 from the point of the run's own corner at ss_cold, ff_cold and sf_cold and
 from the tt point elsewhere, those of chopamp from the tt point, and fullscale
-from the ss_cold point. A bench
+from the ss_cold point with its clock path in phase 1. A bench
 refuses a run with an output or a summing node more than 0.3 V outside the
 rails, which is the false state of the kit's xhigh_po model
 (`doc/operating_point.md`). The chopped benches also refuse a run in which
 the divider missed or added an edge (`doc/chopped.md`). The noise bench adds
 the thermal noise of the xhigh_po units, which ngspice leaves out
 (`doc/noise.md`).
+
+A bench must give the same figures on every netlist of the same circuit.
+`python3 tests/cases/identical/copies.py` writes three electrically
+identical copies of the built netlists to `build/identical`, and
+`doc/operating_point.md` explains how to run a bench on them and what
+they showed.
 
 Only a whole `signoff run` signs off. `make test` runs it and then two
 checks of its results: `make cm1-window`, which holds the stage-1 output

@@ -11,7 +11,7 @@ its row fails.
 |---|---|---|---|
 | offset | chopamp, inputs at VCM, HOLD released at 0.51 us | 64 us, the last whole ph1 period (38.5 us to 63.5 us) averaged | `vos_uv` (output over 100), `cm1_v`, `ripple_mv`, `out_cm_mv` |
 | gain | chopamp, a 10 mV kick, then 0 V for four chopping periods and +1 mV, -11.6 mV and +22.2 mV for three each | 339 us, the last period of each level averaged; ends at 63.6 us once a latched loop has shown it over the first whole period at 0 V | `gain_lin`, `gain_db`, `gain_small`, `gain_low`, `gain_high`, the level outputs, `latched` |
-| startup | chopamp, VDD, IBIAS and VCM ramped from 0 in 10 us, CLK high level following VDD, HOLD low | 90 us at a 200 ns step | `settle_us`, `settle_cm_us`, `settle_dm_us`, `final_vod_mv`, `cm_spike_mv` |
+| startup | chopamp, VDD, IBIAS and VCM ramped from 0 in 10 us, CLK high level following VDD, the divider set by HOLD and PHASE until 12 us | two 80 us runs at a 20 ns step, one from each power-up phase | `settle_us` (the later), and per run `settle_us`, `settle_cm_us`, `settle_dm_us`, `final_vod_mv`, `cm_spike_mv` with the suffix `_phase1` or `_phase2` |
 | duty | chopamp_ota in unity feedback, CLK high for 40 % and then 60 % of its period | two 64 us runs | `duty_error` (the larger), `duty_40`, `duty_60`, the ph1 and ph2 high times |
 
 All four print `phase_edges` and `edge_error_pct`, and each deck logs its
@@ -28,7 +28,7 @@ positive fails its row with a number rather than a crash. A run that ends
 early must be latched at its end, more than 1 V from 100 times the input;
 one that ended after the 0 V level prints `gain_db = -200` and no `gain_lin`.
 
-`settle_us` is the later of two times measured from the start of the ramp:
+Each start-up run measures two times from the start of the ramp:
 the last time that the output common mode, averaged over the preceding 1 us,
 is more than 20 mV from VCM, and the end of the last chopping period whose
 mean differential output is more than 10 mV from the mean of the final period.
@@ -38,6 +38,19 @@ largest kick after settling is printed as `cm_spike_mv`. A final differential
 output of more than 100 mV is refused, because with the inputs at VCM only a
 latched amplifier gives it, and a latched output would otherwise be its own
 final value. The record must hold two whole periods after `settle_us`.
+`settle_us` is the later of the two times, and the bench prints the later of
+the two runs.
+
+The divider powers up in a state that the ramp does not decide. Left free,
+it landed in phase 1 or phase 2 by the rounding of the netlist's form, and
+at sf_cold the two states settle 0.2 us apart (10.017 us and 9.826 us on
+electrically identical netlists, `doc/operating_point.md`). Each run
+therefore holds HOLD high with PHASE set until 12 us, after the ramp and
+before the first CLK rise that the logic sees at 13.5 us, and the post
+script refuses a run whose phase lines at the end of the ramp are more than
+10 % of VDD from the selected state. In use the divider holds its power-up
+state until that rise as well, so the held state changes only which of the
+two states is simulated.
 
 `duty_error` is |2D - 1|, where D is the high time of ph1 over the high times
 of ph1 and ph2 in the last whole period. The divider toggles on the CLK rising
@@ -72,7 +85,7 @@ starts from the point of its own corner at the cold corners, see
 at tt instead of about 9 s of gmin stepping.
 
 The transients run with trtol of 1 and chgtol of 0.1 pC at a maximum step of
-1 us (start-up at 200 ns). Each was compared at tt with a run of the same deck
+1 us (start-up at 20 ns). Each was compared at tt with a run of the same deck
 at a 20 ns maximum step with the default tolerances:
 
 | Bench | Figure | Bench setting | 20 ns reference | Thread time (s) |
@@ -80,7 +93,7 @@ at a 20 ns maximum step with the default tolerances:
 | offset, tt sample 1 | vos_uv | 9.196 | 9.179 | 25 against 54 |
 | gain | gain_db | 39.99966 | 39.99966 | 116 against 231 |
 | gain | gain_lin | 99.99729 | 99.99724 | |
-| startup | settle_us | 9.789 | 9.878 | 46 against 103 |
+| startup, at the 200 ns step it then had | settle_us | 9.789 | 9.878 | 46 against 103 |
 | duty | duty_error | 3.5e-5 | 2.7e-5 | 13 against 16 |
 
 The duty figure resolves the ph1 and ph2 high times to about 1 ns in 12.5 us,
@@ -93,9 +106,11 @@ divider skipped a toggle in gain runs at tt and ss_hot, even at chgtol of
 1 fC, and a longer run had earlier landed in the false state at a later edge.
 The edge check refused each of these runs.
 
-The start-up bench runs at a 200 ns maximum step. With 1 us, ss_cold and
+The start-up bench runs at a 20 ns maximum step. With 1 us, ss_cold and
 sf_cold left the ramp at about 0.9 V of VDD in a state with both outputs near
--0.85 V and the summing nodes near -1.1 V, which the rail guard refused.
+-0.85 V and the summing nodes near -1.1 V, which the rail guard refused. At
+200 ns the clean netlist held the true path, but electrically identical
+copies of it did not, at ss_cold, sf_cold and ff_cold (`doc/operating_point.md`).
 Clamp diodes at the outputs and summing nodes avoided that state but made
 the ff_cold run several times slower, and with a 100 Ohm series resistance
 they held the outputs at 0 V.
@@ -107,12 +122,14 @@ the kick was left at the 0 V level there and the gain read 39.799 dB.
 ## Full scale at ss_cold
 
 The static `fullscale` bench bounds the ripple envelope of the chopped output
-at ss_cold (design review R26). With HOLD high and the clock stopped, each
-phase is one transient from its operating point at 0 V. The input is held
-at 0 V until 30 us, ramped in 5 us to -11.6 mV and held until 95 us, then
-ramped to +22.2 mV and held until 160 us, and the output is read at 30 us,
-95 us and 160 us. The incremental
-gains against the 0 V reading give `fullscale_db`, the one farthest from
+at ss_cold (design review R26). With HOLD high and the clock stopped, both
+phases run in one transient from the operating point of phase 1 at 0 V.
+Phase 1 holds the input at 0 V until 30 us, ramps it in 5 us to -11.6 mV and
+holds it until 95 us, then ramps to +22.2 mV and holds until 160 us. The
+input returns to 0 V by 165 us, where PHASE rises, and phase 2 holds 0 V,
+-11.6 mV and +22.2 mV for 60 us each, until 225 us, 290 us and 355 us. The
+output is read at the end of every hold. The incremental gains against the
+0 V reading of the same phase give `fullscale_db`, the one farthest from
 40 dB over both phases and both levels.
 
 Besides the rail, common-mode and sign guards of the static benches, the
@@ -120,9 +137,23 @@ bench refuses a phase whose output moved more than 1 mV over the last 10 us
 of any hold (`settle_uv`, the largest over both phases), and one whose
 record does not hold the three levels in order. The zero level is held as
 well, because an operating point that ngspice finds only by its transient
-fallback can be unsettled at t = 0 (design review V1). The closed loop settles with
-a time constant of about 5 us at ss_cold, and the 30 samples moved 25 uV to
-45 uV over those 10 us.
+fallback can be unsettled at t = 0 (design review V1), and phase 2 settles
+from the +22.2 mV level of phase 1. The closed loop settles with a time
+constant of about 5 us at ss_cold, and the 30 samples moved 186 uV to 298 uV
+over those 10 us (25 uV to 45 uV with the trapezoidal rule). The rail guard covers each whole phase, and the common
+mode and the phase lines are judged from 5 us after PHASE has switched the
+choppers, whose edges kick the common mode by about 25 mV.
+
+The operating point starts from `chopamp_ss_cold.ns`, which holds every inner
+net of the ss_cold point including the clock path in phase 1. Without the
+clock path, the direct Newton solution of phase 1 failed in every sample and
+ngspice fell back to dynamic gmin stepping, which overflowed the xhigh_po body
+expression in up to two samples of 30 on electrically identical netlists (an
+ngspice error, so the run was void). A start point serves one
+phase only, which is why phase 2 is reached by switching PHASE in the
+transient rather than by an operating point of its own. The transient uses
+Gear integration, because the trapezoidal rule left the behavioural
+stand-in's output ringing from point to point at the phase-2 zero level.
 
 The levels were first taken in one DC sweep per phase. At ss_cold with
 mismatch, Newton stopped at every level away from 0 on a singular matrix at

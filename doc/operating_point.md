@@ -22,7 +22,7 @@ sf_cold), each with the kit header that signoff writes for the corner
 |---|---|---|
 | `chopamp_ota.ns` | stb, stb_app, gm, duty (chopamp_ota) | the run's own corner at ss_cold, ff_cold and sf_cold; tt elsewhere |
 | `chopamp.ns` | op, offset_static, noise, offset, gain (chopamp) | tt |
-| `chopamp_ss_cold.ns` | fullscale | ss_cold with nominal resistors and capacitors, from the outputs and summing nodes alone |
+| `chopamp_ss_cold.ns` | fullscale | ss_cold with nominal resistors and capacitors, from the outputs and summing nodes alone, with the clock path in phase 1 |
 
 Each line of `chopamp_ota.ns` is a sum over the start corners of a selector
 parameter times the net's fraction of vdd. A selector is 1 when the kit
@@ -174,6 +174,157 @@ With the start points, samples 2 and 9 read 88.952 deg and 88.9376 deg.
 Without `itl1`, sample 9 still needed the transient operating point in
 phase 1.
 
+## Electrically identical netlists
+
+A bench must give the same figures on every netlist of the same circuit,
+because an extraction changes the netlist far more than any of these edits.
+`tests/cases/identical/copies.py` writes three copies of the built netlists
+under `build/identical/`, each a deliberate edit that changes no circuit and
+keeps the kit devices in their order, so that a seed draws the same mismatch
+sample:
+
+| Copy | Edit |
+|---|---|
+| xmcpd | drain and source of XMCPD (the p-cascode bias diode) exchanged |
+| cascodes | drain and source exchanged in all 28 units of the stage-1 n and p cascodes |
+| split | the summing nodes and outputs between chopamp_ota and chopamp_rfb each joined through a 0 V source |
+
+Lines of kit devices in another order draw another sample: with the lines of
+R1 and the first R2 unit exchanged, the rfb bench read 39.9149 dB to
+40.004 dB over three samples at tt against 39.94 dB to 39.962 dB. Exchanging
+the lines of identical parallel units changed no figure to the printed
+digits at any corner, so it is not among the copies.
+
+To run a bench on a copy, make a copy of the project folder and put the
+copy's netlists in its `build/netlist`:
+
+```
+python3 tests/cases/identical/copies.py            # all three, from build/netlist
+signoff sim signoff/chopamp.toml startup -j 2      # in the project copy
+```
+
+### Start-up
+
+On the bench as it was (one run, HOLD low, 200 ns step), the XMCPD copy was
+refused at ss_cold (voutp 2.076 V at 3.114 us with VDD at 0.934 V), the
+cascode copy was refused at ss_cold and void at sf_cold (an ngspice overflow
+of the xhigh_po body expression), and the XMCPD copy read 9.826 us at sf_cold
+against 10.017 us. Three causes were found.
+
+The divider powers up in a state that the ramp does not decide, and the
+netlist's form decided it: at ff_cold and sf_cold the copies powered up in
+the other phase than the built netlist, and at sf_cold the two states settle
+0.2 us apart. The bench now sets the state with HOLD and PHASE until 12 us
+and runs once from each state (`doc/chopped.md`).
+
+The false state begins with one accepted time point. In the XMCPD run at
+ss_cold, the point 0.4 ns after 3.11294 us has the inner nodes of 38 units of
+both R2 strings, the 16 units next to the outputs on each side, at -1.5 kV
+and +1.5 kV in turn, about 3 kV across each unit, where the body
+resistance of a 10 um unit is negative (its factor
+1.1228 - 0.1228 sqrt(1 + (1.304 V / 9.94)^2) changes sign at about 69 V).
+Newton reached that solution within the 10 iterations of a time point
+(itl4 of 50 changed no figure), and the step control accepted it: its
+tolerance grows with the capacitor currents of the jump itself, so a jump is
+accepted once the step is under about 2 trtol reltol, 0.2 %, of the step
+before it (0.4 ns after steps of up to 200 ns here). The runs that left the
+true path did so at about 0.95 V of VDD at ss_cold and 2.36 V at ff_cold,
+where the output stage turns on, and, at steps of 100 ns and 50 ns, within
+30 ns of a chopper edge. A smaller step stiffens the 10 pF outputs against
+the first Newton iterate (2C/h is 100 uS at 200 ns and 1 mS at 20 ns).
+
+| Maximum step, both power-up phases, 4 netlists x 7 corners | Corners refused |
+|---|---|
+| 200 ns | 3: built and XMCPD at ss_cold (3.1 us to 3.3 us), split at ff_cold (6.5 us) |
+| 100 ns | 3: cascodes at ss_cold (3.2 us), built at sf_cold (26.0 us), split at fs_hot (44.9 us) |
+| 50 ns | 2: built at ff_cold (38.5 us), XMCPD at ff_cold (a record whose time did not increase) |
+| 200 ns with trtol 7 | 14 |
+| 200 ns with itl4 50 | the same as at 200 ns |
+| 20 ns, kept | none |
+
+These runs went side by side on eight cores with more runs than cores, and
+a few more did not finish in the 5 minutes that the bench allowed then (one
+at 100 ns, three at 50 ns); they are not counted above.
+
+Gear integration was slower than any of these and was stopped, and a
+capacitance of 1 fF on every node (`cshunt`) moved settle_us at tt from
+9.878 us to 10.101 us, so it changes the circuit, and it still refused ss_cold.
+
+The third cause is the figure. At ss_cold the common mode overshoots after
+the ramp, and its 1 us mean peaks at 19.90 mV on the split copy and 20.01 mV
+on the built netlist, against the 20 mV band, so settle_us reads 11.383 us
+or 11.572 us. The records differ by 0.2 mV at most. This is the one
+difference left, and it stands in `signoff/pending`
+(`pirto:case:identical_startup_ss_cold`).
+
+settle_us of the bench as it is now, the later of the two power-up phases
+(`signoff sim signoff/chopamp.toml startup -j 2` in each project copy, run
+side by side on eight cores):
+
+| Corner | built | xmcpd | cascodes | split |
+|---|---|---|---|---|
+| tt | 9.878 | 9.878 | 9.878 | 9.878 |
+| ss_cold | 11.572 | 11.572 | 11.572 | 11.383 |
+| ss_hot | 9.266 | 9.266 | 9.266 | 9.266 |
+| ff_cold | 9.306 | 9.306 | 9.306 | 9.306 |
+| ff_hot | 9.409 | 9.409 | 9.409 | 9.409 |
+| sf_cold | 10.014 | 10.014 | 10.014 | 10.014 |
+| fs_hot | 10.490 | 10.490 | 10.490 | 10.490 |
+
+The two power-up phases read within 0.03 us of each other at every corner.
+Against the bench as it was, the figures moved by up to 0.19 us (ss_cold,
+11.385 us before), because of the held divider, the smaller step and the
+shorter record together.
+
+### Full scale
+
+On the bench as it was, every sample needed dynamic gmin stepping in phase
+1, because the held latches of the clock path started at 0 V, and that
+stepping overflowed the xhigh_po body expression in sample 10 of the XMCPD
+copy (with and without itl1 of 1000) and in samples 2 and 7 of the cascode
+copy (with itl1 of 1000). With the clock path in the start point, phase 1
+solves directly in every sample. Source stepping in place of gmin stepping
+(`gminsteps=0`) was void in 3 to 5 of the first 13 samples and slower. Both
+phases now run in one transient (`doc/chopped.md`).
+
+`signoff sim signoff/chopamp.toml fullscale --corner ss_cold --samples 30
+-j 2` on each project copy: every sample of every copy reads the same
+fullscale_db as the built netlist to 0.00001 dB, and within 0.0002 dB of the
+bench as it was (39.9196 dB to 40.0581 dB). No sample needs gmin stepping,
+and none is void. The built netlist ran on two cores (`taskset -c 0,1`,
+107 s), the copies side by side on six others.
+
+| Netlist | fullscale_db, 30 samples | Thread time (s) |
+|---|---|---|
+| built | 39.9195 to 40.0581 | 184 |
+| xmcpd | 39.9195 to 40.0581 | 186 |
+| cascodes | 39.9195 to 40.0581 | 180 |
+| split | 39.9195 to 40.0581 | 185 |
+
+### Offset and gain on the XMCPD copy
+
+`signoff sim signoff/chopamp.toml offset --corner ss_cold,sf_cold --samples 5
+-j 3`, and the same for gain, on the built netlist and on the XMCPD copy,
+side by side on six cores. Both benches start from the tt point at these
+corners (`chopamp.ns`), and neither was changed here.
+
+| Bench and run | built | xmcpd |
+|---|---|---|
+| offset, ss_cold and sf_cold nominal, vos_uv | -1.6e-6 and -2.8e-7 | -1.2e-6 and -1.3e-6 |
+| offset, 9 of the 10 samples, vos_uv | -2.784 to 8.548 | the same within 0.000002 |
+| offset, sf_cold sample 3, vos_uv | -0.710 | -0.826 |
+| gain, ss_cold and sf_cold nominal, gain_db | 39.99987 and 39.99996 | the same |
+| gain, ss_cold samples 1 to 5 and sf_cold 2 to 5, gain_db | 39.9451 to 40.0187 | the same within 0.0000001 dB |
+| gain, gain_lin of sf_cold sample 3 and ss_cold sample 5 | 100.0031 and 99.3721 | 99.9918 and 99.3710 |
+| gain, sf_cold sample 1 | refused, voutp at -0.907 V at 0 us | 40.0188 dB |
+
+Three figures still differ. The offset of sf_cold sample 3 moves by
+0.12 uV, gain_lin (taken from the +1 mV level) by 0.011 % and 0.001 %, and
+sf_cold sample 1 of the gain bench starts in the false state on the built
+netlist only. The last is the loss at the cold corners that the crossing run
+(`pirto:run:crossing`) is to mend with start points of each corner. All
+three stand in `signoff/pending` (`pirto:case:identical_offset_gain`).
+
 ## Tests
 
 `tests/test_rail_guard.py` runs op, stb and stb_app on the behavioural
@@ -187,3 +338,9 @@ aim within 1 mV, and that the figures are printed at 290 mV and refused at
 refused in both phases, and a misnamed summing node must void the run. The
 file runs in about 1 s on two cores, and `tests/test_op_guard.py`, which
 uses the kit network, in 7 s to 12 s.
+
+`tests/test_identical_copies.py` checks the three copies (the marked first
+lines, the device order, a refused asymmetric device, a missing netlist) and
+runs the start-up bench at ss_cold on the built netlist and on the XMCPD copy
+side by side, with the kit models, and requires the same settle_us of each
+power-up phase within 1 %.
