@@ -181,6 +181,14 @@ def drifting_bench(level, drift_uv, gain):
                          f"input drifts through the {level} level, {drift_uv:g} uV of output in {WINDOW_US:g} us")
 
 
+def kicked_bench(start_us):
+    # Deliberate test bug: 10 mA into each output for 1 us from start_us, a
+    # common-mode kick of about 116 mV on the stand-in.
+    kick = f"pwl(0 0 {start_us:g}u 0 {start_us + 0.01:g}u 10m {start_us + 1:g}u 10m {start_us + 1.01:g}u 0)"
+    return planted_bench([("CLP VOUTP 0 10p", f"CLP VOUTP 0 10p\nIKICKP 0 VOUTP {kick}\nIKICKM 0 VOUTM {kick}")],
+                         f"output common-mode kick from {start_us:g} us")
+
+
 def positive_network():
     # R2 returned to the output on its own side, so the network closes positive feedback
     return edited(linear_network(), [("R2P SUMP OUTM", "R2P SUMP OUTP"), ("R2M SUMM OUTP", "R2M SUMM OUTM")],
@@ -224,6 +232,10 @@ def build_cases():
         "missing_level": Case("record without its last level", text, text=planted_bench(
             [(hold, hold.replace(" 2", " 1")) for hold in HOLDS["pos"]], "input stays at the -11.6 mV level")),
     }
+    # PHASE rises at 165 us, and the common mode is judged from 170 us
+    cases["kick_before_judged"] = Case("common-mode kick ending 0.1 us before it is judged", text,
+                                       text=kicked_bench(168.89))
+    cases["kick_judged"] = Case("common-mode kick starting 0.1 us after it is judged", text, text=kicked_bench(170.1))
     for level in HOLDS:
         for label, sign in (("inside", -1), ("past", 1)):
             drift_uv = SETTLE_LIMIT_UV + sign * SETTLE_STEP_UV
@@ -452,3 +464,21 @@ def test_settle_guard(runs, level, label, prints):
         for phase in PHASES:
             assert any(line.startswith(f"gain_phase{phase} not printed: the output moved") for line in lines), \
                 f"{name}: no settling refusal for phase {phase}"
+
+
+@pytest.mark.parametrize("name, prints", [("kick_before_judged", True), ("kick_judged", False)])
+def test_common_mode_judged_after_the_phase_switch(runs, name, prints):
+    run = runs[name]
+    value = run.figures["out_cm_mv"]
+    lines = refusals(run.log)
+    print(f"{name}: out_cm_mv = {value}, fullscale_db = {run.figures.get('fullscale_db')}")
+    for line in lines:
+        print(f"{name}: {line}")
+    if prints:
+        assert value < CM_LIMIT_MV / 10, f"{name}: out_cm_mv = {value}"
+        assert run.figures["fullscale_db"] == pytest.approx(TARGET_DB, abs=0.01)
+    else:
+        assert value > CM_LIMIT_MV, f"{name}: out_cm_mv = {value}, limit {CM_LIMIT_MV}"
+        assert any(line.startswith("gain_phase2 not printed: an output or summing node") for line in lines)
+        assert not any(line.startswith("gain_phase1 not printed") for line in lines)
+        assert "fullscale_db" not in run.figures

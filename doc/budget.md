@@ -9,41 +9,43 @@ chopped benches were given a target of 45 minutes.
 ## Measured run
 
 The figures below are from `.ci/run` on a clean clone of the commit that
-holds the full-scale levels in a transient (issue 16, fa6f129), on two cores
-(`taskset -c 0,1`, empty HOME, with other runs on the other cores of the
-machine for part of the time). `make test` took 2224 s (37 min 4 s). Thread
-time is the sum of the `Total analysis time` lines that the decks print, and
-wall time runs from the first run of a bench to the end of its last. The CI
-run of the commit before, which took the full-scale levels in a DC sweep, is
-given beside it (b5b788c, 2732 s).
+runs the start-up from both power-up phases at a 20 ns step and the
+full-scale phases in one transient (issue 29, dbd4321), on two cores
+(`taskset -c 0,1`, empty HOME, no other job of the session running).
+`make test` took 1852 s (30 min 52 s). Thread time is the sum of the
+`Total analysis time` lines that the decks print. The CI run of the commit
+before (issue 16, 4b13500, 2574 s) is given beside it. That run shared the
+machine with other jobs, and the benches whose decks did not change took
+1.5 to 2 times longer in it, so only the changed lines compare.
 
-| Step or bench | Runs | Wall on two cores (s) | Thread (s) | DC sweep run, wall / thread (s) |
-|---|---|---|---|---|
-| install | | 20 | | 14 |
-| start points | tt, ss_cold, ff_cold, sf_cold and the full-scale point | 26 | | 17 |
-| unit tests | 1133 passed, 5 listed misses | 297 | | 281 |
-| drc, lvs and pex of chopamp_rfb | | 20 | | |
-| stb | 7 corners | 102 | 161 | |
-| stb_app | 7 corners | 47 | 61 | |
-| op | 7 corners | 27 | 39 | |
-| noise | 7 corners | 133 | 246 | |
-| offset, 64 us | 30 samples at tt, 7 corners | 492 | 930 | |
-| gain | 7 corners | 477 | 835 | |
-| rfb, on the extraction | 30 samples at tt, 7 corners | 233 | 2 | |
-| startup, 90 us | 7 corners | 217 | 334 | |
-| fullscale, held levels | 30 samples at ss_cold | 200 | 368 | 636 / 1306 |
-| duty | 7 corners, two runs each | 52 | 43 | |
-| all benches (signoff's spec check) | | 1610 | | 1956 |
-| faults, side by side | opened_unit, halved_cm1 (stb at 7 corners), swapped_demodulator (gain at 7 corners, ending once latched) | 247 | 381 | 191 |
-| whole sign-off | | 1858 | | |
-| stage-1 window check and prediction | | 20 | | 19 |
+| Step or bench | Runs | This run, thread (s) | Issue 16 run, thread (s) |
+|---|---|---|---|
+| install | | 15 wall | 14 wall |
+| start points | tt, ss_cold, ff_cold, sf_cold and the full-scale point | 10 wall | 17 wall |
+| unit tests | 1156 passed, 6 listed misses | 426 wall | 320 wall |
+| stb | 7 corners | 84 | 160 |
+| stb_app | 7 corners | 31 | 68 |
+| op | 7 corners | 32 | 45 |
+| noise | 7 corners | 132 | 224 |
+| offset, 64 us | 30 samples at tt, 7 corners | 614 | 1125 |
+| gain | 7 corners | 567 | 1032 |
+| rfb, on the extraction | 30 samples at tt, 7 corners | 2 | 2 |
+| startup, 80 us and 66 us at a 20 ns step | 7 corners, two power-up phases each | 736 | 382 (one 90 us run at 200 ns) |
+| fullscale, both phases in one transient | 30 samples at ss_cold | 87 | 486 (two transients, gmin stepping in phase 1) |
+| duty | 7 corners, two runs each | 28 | 58 |
+| all benches (signoff's spec check) | | 1228 wall | 1908 wall |
+| faults | halved_cm1, swapped_demodulator, opened_unit | 223, 158 wall | 249, 287 wall |
+| whole sign-off | | 1386 wall | 2196 wall |
+| stage-1 window check and prediction | | 13 wall | 24 wall |
 
-The benches of the DC sweep run that are left blank ran 10 % to 33 % slower
-in thread time than in the run of the commit before it, with the same decks,
-so only the full-scale line is compared. After this run, the zero level of
-the full-scale bench was given a 30 us hold of its own (design review V1),
-which adds about a fifth to each sample; the CI run of the final commit is
-given in the closing note of issue 16.
+Against the benches whose decks did not change, the start-up now costs
+about 2.5 times as much as before and the full-scale bench about a third.
+In a run on two cores alone (`signoff sim signoff/chopamp.toml startup -j 2`,
+with runs of the session on the other six cores), the start-up took 10 min
+21 s of wall time and 1198 s of thread time with 80 us records in both
+phases; the phase-2 record is now 66 us. The unit tests grew by the start-up
+of the built netlist and of the XMCPD copy at ss_cold
+(`tests/test_identical_copies.py`), which run side by side on one worker.
 
 A chopped transient costs 0.3 s to 0.4 s of one thread per microsecond of
 simulated time on the schematic, three quarters of it in the xhigh_po units
@@ -58,18 +60,20 @@ of one thread from the run above.
 
 | Item | Runs | Plan (min) | Measured (min) |
 |---|---|---|---|
-| install, unit tests, build, DRC, LVS, extraction | | 16 | about 12, twice the wall time on two cores |
-| static benches (op, stb, stb_app, noise), prediction check | 7 corners each | 12 | 9.1 |
-| offset, 64 us runs | 30 samples at tt, 7 corners | 25 | 15.5 |
-| gain, four levels | 7 corners | 14 | 13.9 |
-| start-up, ending once settled | 7 corners | 5 | 5.6 |
-| duty | 7 corners | 1.5 | 0.7 |
-| fullscale, held levels in one transient per phase | 30 samples at ss_cold | 10 | 6.1 |
+| install, unit tests, build, DRC, LVS, extraction | | 16 | about 16, twice the wall time on two cores |
+| static benches (op, stb, stb_app, noise), prediction check | 7 corners each | 12 | 4.9 |
+| offset, 64 us runs | 30 samples at tt, 7 corners | 25 | 10.2 |
+| gain, four levels | 7 corners | 14 | 9.5 |
+| start-up, two power-up phases at a 20 ns step | 7 corners | 5 | 12.3 |
+| duty | 7 corners | 1.5 | 0.5 |
+| fullscale, both phases in one transient | 30 samples at ss_cold | 10 | 1.5 |
 | trnoise pair | tt | 12 | not built |
-| faults | 3 | 6 | 6.4 |
+| faults | 3 | 6 | 3.7 |
 
-The start-up and fault lines are slightly over the plan in this run, and
-every other line is under it. The levers that were tried and kept are in
+The start-up line is over the plan, because it runs both power-up phases
+at a 20 ns step (design review F18 and F19), and every other line is under
+it. The machine ran this CI faster than the one before, so the lines that
+did not change read lower than there. The levers that were tried and kept are in
 `doc/chopped.md` and `doc/operating_point.md`: start points from the
 operating point, per corner at the cold corners for the benches of
 chopamp_ota, a 1 us step with trtol of 1 and chgtol of 0.1 pC, the early end

@@ -143,6 +143,9 @@ constant of about 5 us at ss_cold, and the 30 samples moved 186 uV to 298 uV
 over those 10 us (25 uV to 45 uV with the trapezoidal rule). The rail guard covers each whole phase, and the common
 mode and the phase lines are judged from 5 us after PHASE has switched the
 choppers, whose edges kick the common mode by about 25 mV.
+`tests/test_fullscale_bench.py` kicks the output common mode of the
+behavioural stand-in by 116 mV for 1 us, ending 0.1 us before 170 us (the
+figures are printed) and starting 0.1 us after it (phase 2 is refused).
 
 The operating point starts from `chopamp_ss_cold.ns`, which holds every inner
 net of the ss_cold point including the clock path in phase 1. Without the
