@@ -1157,7 +1157,7 @@ gives every run).
      - The ss_cold start file holds the clock path in phase 1, and phase 2
        is reached in the same transient by switching PHASE, with a 60 us
        hold at 0 V. Phase 1 solves directly in every sample, and a sample
-       takes about 6 s of one thread instead of about 16 s.
+       takes 3 s to 6 s of one thread instead of about 16 s.
      - Row ``fullscale_gain`` on the schematic; the start-file test in
        ``tests/test_nodeset.py``; the full-scale runs on the three copies.
    * - F21

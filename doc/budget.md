@@ -38,8 +38,9 @@ machine with other jobs, and the benches whose decks did not change took
 | whole sign-off | | 1386 wall | 2196 wall |
 | stage-1 window check and prediction | | 13 wall | 24 wall |
 
-Against the benches whose decks did not change, the start-up now costs
-about 2.5 times as much as before and the full-scale bench about a third.
+Scaled by the benches whose decks did not change (0.53 to 0.59 of their
+time in the run before), the start-up now costs about 3.5 times as much as
+before and the full-scale bench about a third.
 In a run on two cores alone (`signoff sim signoff/chopamp.toml startup -j 2`,
 with runs of the session on the other six cores), the start-up took 10 min
 21 s of wall time and 1198 s of thread time with 80 us records in both
