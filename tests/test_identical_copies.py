@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from tests.bench_decks import ROOT, bench_text, run_deck
+from tests.test_chopped import chopped
 from tests.test_ota_benches import corner_table, deck
 
 COPIES = ROOT / "tests/cases/identical/copies.py"
@@ -19,9 +20,6 @@ SETTLE_TOLERANCE = 0.01
 _spec = importlib.util.spec_from_file_location("copies", COPIES)
 copies = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(copies)
-_spec = importlib.util.spec_from_file_location("chopped", ROOT / "benches/chopped.py")
-chopped = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(chopped)
 
 SMALL_OTA = """* two devices
 .subckt pair A B G VDD VSS
@@ -31,7 +29,7 @@ XM2A_1 a g b VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=1.45 pd=20.58
 """
 
 
-def cell_lines(folder):
+def cell_texts(folder):
     return [(Path(folder) / f"{name}.spice").read_text() for name in CELLS]
 
 
@@ -132,7 +130,7 @@ def test_startup_on_the_xmcpd_copy(tmp_path):
     copies.write_copy(NETLISTS, tmp_path / "xmcpd", "xmcpd")
     folders = {"built": NETLISTS, "xmcpd": tmp_path / "xmcpd"}
     with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        futures = {name: pool.submit(startup_run, tmp_path / f"run_{name}", cell_lines(folder))
+        futures = {name: pool.submit(startup_run, tmp_path / f"run_{name}", cell_texts(folder))
                    for name, folder in folders.items()}
         results = {name: future.result() for name, future in futures.items()}
     for name, (figures, seconds) in results.items():
