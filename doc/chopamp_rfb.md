@@ -10,10 +10,16 @@ of identical units.
 
 | Pin | Direction | Description |
 |---|---|---|
-| VINP, VINM | input | amplifier inputs, through R1 |
+| VINP, VINM | input | thermocouple input, -11.6 mV to +22.2 mV differential, with its common mode held at VCM; through R1 |
 | SUMP, SUMM | inout | summing nodes, to the opamp inputs |
 | OUTP, OUTM | inout | opamp outputs, through R2 |
 | VSS | supply | guard ring, dummies and resistor bodies |
+
+VINP and VINM reach the summing nodes through R1, so the opamp's input common
+mode follows the common mode of the inputs; hold it at VCM, the common-mode
+pin of `chopamp`. The gain figures are for a source of no resistance, and the
+benches drive VINP and VINM from ideal sources. A source resistance Rs in each
+leg adds to R1 and lowers the gain by 20 log10(1 + Rs/R1).
 
 ## Unit
 
